@@ -76,12 +76,27 @@ Pins
 Read cycle
 ----------
 
-A read takes one cycle in four ordered steps. At the rising edge the latch holds, the
-pull-up and the old word line turn off, and PRE grounds the bitline while SRST grounds S.
-At T1 (12 to 20 ns, from hf_dly) the new read word line rises onto the grounded bitline. At
-T2 (30 to 40 ns) PRE and SRST turn off, the pull-up turns on at the read code and the latch
-becomes transparent. At the next rising edge the latch holds after at least 60 ns of
-evaluation, and the controller registers the byte onto dout.
+A read takes one cycle, and no gate that touches a selected cell's bitline switches
+fast while that cell's read NMOS (MR) conducts.
+
+#. At the rising edge the latch holds the last bit and PRE starts to ground the bitline,
+   with an edge of 2 ns or more.
+#. Once PRE has started to turn on, the old read word line falls. Its slew resistor gives
+   it a time constant of about 2.2 ns, so MR is off about 8 ns after the edge at slow.
+#. At T1 (from hf_dly) the pull-up code of the new cycle is latched: c, floor(2c/3) with
+   margin high, or off when the cycle holds no read. RDEN falls here at the end of a burst
+   of reads, and it rises at the edge that starts a burst, so it too switches only while
+   no MR conducts.
+#. At T1 the new read word line also starts to rise, one level-shifter delay later, onto
+   the grounded bitline.
+#. At T2 PRE turns off and the latch becomes transparent. The pull-up is already on, so
+   the bitline of a programmed cell rises and that of an intact cell stays near ground.
+#. At the next rising edge the latch holds after at least 60 ns of evaluation, and the
+   controller registers the byte onto dout.
+
+SRST grounds S only while RDEN is off. During reads PRE holds S through the read switch.
+In a burst of reads at one code the pull-up stays on from T1 of the first read to T1 of
+the cycle after the last, so only the word lines and PRE move from cycle to cycle.
 
 Programming
 -----------

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a design failure met while building hayfuse, with its cause and its fix.
-Figures are from schematic runs at the corner named.
+Figures are from runs at the corner named, on the schematic unless the extracted core is named.
 
 Departures from the plan
 ------------------------
@@ -74,16 +74,147 @@ same 0.3 um by 9 um unit, which gives the same current to 1e-5 and the same mism
 since the kit scales mismatch with the total gate area. The schedule was cut from 85 to
 65 cycles. Together these took the first 1.5 us from 467 s to 160 s.
 
+With every step capped at 0.1 ns, the chip bench took 1853 to 1889 s a corner, the five
+corners run together on 8 cores with three calfail runs beside them at first (1889 s at
+slow). calfail took 1036 to 1044 s at slow, fast and sf, and thresh's calibration run
+494 to 515 s at the same corners, each beside seven other runs. Design review B5 asked for
+10 minutes at slow on one core; that is missed by a factor of three and stands on the
+pending list (chip_slow_time).
+
 Read current at the pull-up edges
 ---------------------------------
 
 The first whole-chip run at typ read both patterns right but measured 174 uA through an
-intact fuse, against the 100 uA limit, for about 1.5 ns at each clock edge and each T2.
-The DC read current is 44 uA. A read of hf_core with phase sources
-(``tb/blocks/core_read.sp``) shows 204 uA into the selected fuse when the pull-up turns
-off and -103 uA when it turns on. The 0.3 um by 9 um pull-up units have a large gate
-area, and their channel charge leaves or enters through S, the bitline and the selected
-fuse, because PU_B switches together with SRST and PRE. The fix to be made is to turn
-the pull-up on while SRST and PRE still hold S and the bitline, to turn it off only after
-they hold them again, and to slow the PU_B edges. Until then the row read_peak is listed
-as unmet.
+intact fuse, against the 100 uA limit, in spikes of about 1.5 ns at each clock edge and
+each T2. The DC read current is 44 uA. The pull-up units (0.33 um by 9 um, about 1.45 pF
+of gate a column) turned on at T2 and off at the clock edge while the selected cell's
+read NMOS (MR) conducted, and their channel charge left through S, the bitline and the
+selected fuse. PRE (370 Ohm at sf) held the bitline no more firmly than the fuse and MR
+(200 to 340 Ohm), so it shielded nothing.
+
+The read order was changed so that no pull-up gate and no RDEN edge occurs while an MR
+conducts, and the edges that must occur then are slowed (see the datasheet, section
+"Read cycle", and ``doc/design_review.rst``, section "Review of the revised read
+sequence"). hf_phase latches the code at T1, after the old word line has fallen and
+before the new one rises. RDEN rises at the edge that starts a burst and falls at T1 of
+the cycle after it. Every read and program word line reaches its cells through hf_slew,
+a 2.8 kOhm rppd, which gives a read word line a time constant of about 2.2 ns. Block runs
+of the core with word-line and PRE edges from sources gave 62 uA at fast with a 2.7 ns
+word-line constant and 2 ns PRE edges, 102 uA with 0.5 ns PRE edges, and 104 uA with 1 ns
+word-line edges.
+
+With the real drivers, the core testbench (``tb/core.tcl``, extracted core) then
+found two more causes at fast, both at the clock edge.
+
+* SRST was driven from the read phase through a buf_4. In a column that read '1' it
+  grounded S and the bitline in 0.2 ns, and seven such columns pulled RDEN down by 0.35 V
+  and the pull-up gates by 0.1 V through their gate capacitance. The selected intact
+  column saw -76 uA and then +70 uA (83.5 uA peak). SRST now grounds S only while RDEN is
+  off, and PRE discharges S through the read switch at PRE's slow edge (80 uA).
+* The old word line fell at the edge, while PRE was still off and the whole read
+  current flowed in the fuse. MR's gate charge then added about 15 uA at the start of the
+  fall. The word line now falls once PRE has started to turn on (64 uA).
+
+Level-shifter leakage
+---------------------
+
+A shifter's input inverter leaked 3.4 nA from VDD in each of 42 level shifters while
+idle. Its pull-down is now two devices in series, which cuts the VDD leakage of the row
+drivers from 144 nA to 38 nA at fast and 125 C with unchanged delays.
+
+Read-phase delay
+----------------
+
+The first hf_dly detected its RC nodes with a kit inverter whose VDD pin was tied to its
+output, used as a bare NMOS, which is no kit cell as drawn, and its taps moved by -45% and
++60% where passives and transistors cross. The taps now come from a ramp of an rppd into
+a PMOS gate capacitor, compared against a fraction of the same drive taken from an rppd
+divider, so the delay is R C ln(1/(1-k)) and follows neither the supply nor the
+transistors. Gate oxide replaced cap_cmim for the timing capacitors, because cmim and
+rppd move together with the passive corner and no RC then fits T2's window (0.80 to 1.23
+of typical against the 1.33 allowed). An NMOS gate capacitor leaked 490 nA per 100 um2 at
+fast and 125 C, so the capacitors are PMOS in inversion. A resistor-loaded second stage
+lagged 6 ns and was replaced by a current-source load. With T1 on the same ramp at
+k = 0.11, the input pair ran out of headroom at 1.08 V, so T1 has a ramp of its own.
+Left floating on leakage while IN is low, the comparator bias node stalled whole-chip
+transients, so a small PMOS now holds it at VDD.
+
+Pull-up width and the code window
+---------------------------------
+
+With 0.3 um units the calibrated code was 21 with ff devices and wcs passives and 63
+with ss devices and bcs passives, by a DC search. The second has no headroom, and one
+code more would raise cal_fail on a good die. The units are now 0.33 um wide, which
+centres the window: 20 to 58 over the corners and their crossings (``doc/crossings.rst``).
+
+Whole-chip convergence
+----------------------
+
+The chip, thresh and calfail testbenches stopped with "Timestep too small" at most
+corners once the revised read phases were in, at times that moved with every change of
+options or circuit. The block benches, the program bench at the five corners and the core bench, which hold
+the same phase logic, delay and level shifters, ran through; the program bench stopped
+once, at the slow_cold crossing (``doc/crossings.rst``).
+
+What the runs showed, on copies of the sign-off decks in ``build/``:
+
+* With ``set ngdebug``, the first sign of a failure is KLU reporting the matrix singular
+  on the first attempt of the failing step; every retry at a shorter step is singular
+  too, down to 6e-21 s, and the node values after it are of order 1e51 V. One Newton
+  iteration that strays far from the solution leaves the start point of every retry
+  there, so a single failed step ends the run.
+* The failing steps fall on the circuit's fastest regenerative events: a level shifter
+  flipping 1.5 ns after a clock edge (the word-line window closing once PRE rises) and at
+  T1, hf_dly's comparators at T1 and T2, the sense latches at T2, the first nanoseconds after
+  a falling clock edge, and the power-up ramp. Each followed a step of 0.4 to 5 ns.
+* None of these removed it: the controller replaced by recorded PWL sources (same failure
+  at the same time, 651.48 ns); a 1 nF decoupling capacitor on each supply (same time);
+  every rppd, rsil and rhigh replaced by an ideal resistor (4 of 4 runs failed); the
+  replica's dummy cells or hf_slew removed; Gear of order 1 or 2, trapezoidal with xmu
+  from 0.2 to 0.5; Sparse in place of KLU; abstol from 1e-12 to 1e-6, vntol to 1e-4,
+  chgtol to 1e-14, itl4 to 40, rshunt, pivrel, gmin. Each changed where the run stopped.
+* Runs whose reltol differed by 1.3% from one another gave an independent draw each.
+  With 5 ns steps 1 to 3 of 4 calibration runs (1.45 us) ran through; with 0.25 ns,
+  7 of 8; with 0.1 ns, 7 of 7, at the three hardest corners as well. The chip bench
+  (6.2 us) at 0.25 ns still stopped at typ, fast, sf and fs (slow was stopped unfinished),
+  at T2 or just after a falling edge.
+
+The fix is a maximum time step of 0.1 ns in the chip, thresh and calfail testbenches,
+with abstol at 1e-6 A in the chip and calfail decks: at 1e-9 A the chip bench stopped at 2.0 us
+on the current of a bench fuse's ammeter, which in series with the 1 Ohm intact fuse
+must settle to 1 nV where the node tolerance is 10 uV. Node voltages keep reltol 1e-3
+and vntol 10 uV.
+
+With the cap, the chip bench read both patterns at all five corners (extracted core), and
+calfail (slow, fast, sf) and the calibration run of thresh (slow, fast, sf and four
+perturbed runs at typ) ran through. The cost is time (section "Simulation time").
+
+Threshold testbench
+-------------------
+
+thresh gave no figure at any corner. It expanded ``$ROOT`` only in the deck that it wrote,
+so the included controller netlist passed a literal ``$ROOT`` to ivlng, which loaded
+nothing and said only "mismatched XSPICE/co-simulator input counts: 21/0". ngspice also
+lower-cases quoted paths, so a clone path with capitals would fail the same way. Every
+include is now copied into the run folder with ``$ROOT`` expanded, the controller image
+is copied under a bare lower-case name, and that warning fails the run. Its ``wrdata``
+wrote into the project root, where the corners overwrote one another, and now writes in
+the run folder. ``linearize`` padded an aborted run with zeros, which would have given a
+standby current of 0, so the post scripts refuse a run whose data ends early.
+
+Drawn core
+----------
+
+The layout script met these failures on its way to a clean DRC and LVS.
+
+* LVS found 0.33 um units in the schematic against 0.3 um in the layout after the
+  pull-up was widened. The unit width is a variable at the top of the script.
+* The kit generator's unused gate-contact pads (0.042 um2) broke M1.d. Sense devices
+  now get only the contact that is strapped.
+* The array's top VDD bar sat 0.15 um from the top dummies' gate contacts (M1.b). It is
+  now placed from the unit width.
+* Via-stack Metal2 pads across 0.6 um tracks left 0.2 um gaps (M2.b). The pads now lie
+  along the track.
+* Procedures named ``snap`` and ``port`` replaced Magic's own commands of those names.
+* Magic's ``plot pnm`` draws nothing in batch mode, so the picture is rendered with
+  KLayout.

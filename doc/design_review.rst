@@ -113,8 +113,9 @@ First review of the plan
      - medium
      - One power-up with a 100 ns ramp, the inverse pattern by switching the bench
        fuses, and no planted fault aimed at a chip row.
-     - ``chip`` at slow, timed alone on one core. Still open: at typ the chip bench took
-       15.7 min beside one other run (listed in ``signoff/pending`` as chip_slow_time).
+     - ``chip`` at slow on one core. Still open: with the 0.1 ns step cap of R3 the chip
+       bench takes about 30 min at slow (listed in ``signoff/pending`` as
+       chip_slow_time).
 
 Second review of the plan
 -------------------------
@@ -153,3 +154,150 @@ Second review of the plan
        ends. Requests are accepted only at an edge where busy is low.
      - ``chip`` holds rd high from the edge where pgm falls and reads at the first
        edge with busy low (row margin_read); the controller testbench.
+
+Review of the first cut
+-----------------------
+
+The first cut, landed with the whole circuit working at typical, was reviewed from a
+clean clone (``.ci/run`` with an empty HOME), its netlists and the waveforms of a core
+read bench at typ. Figures below name their run; "schematic" and "extracted" say what
+stood in for the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Peak read current 174 uA at typ and 204 to 211 uA at slow, fs and fast at 125 C,
+       in three spikes through the selected intact fuse: MR's channel charge at T1, the
+       pull-up turning on at T2, and the pull-up turning off together with the word
+       line at the clock edge. PRE held the bitline no more firmly than the fuse and MR.
+     - high
+     - The read sequence was reordered and reviewed again (next table): the code is
+       latched at T1 while no word line is on, RDEN switches only between word lines,
+       every word line reaches its cells through hf_slew (2.2 ns), PRE has slow edges,
+       the old word line falls only after PRE has started to turn on, and SRST grounds
+       S only while RDEN is off. ``tb/core.tcl`` measures over whole cycles, from the
+       first edge on.
+     - ``core`` bench (row core_read_peak, extracted core, all five corners); ``chip``
+       read_peak_ua. The core bench gave 63.7 uA at fast, 49.2 uA at typ and 37.4 uA
+       at slow (extracted), and 55.4 uA at its worst crossing (``doc/crossings.rst``).
+   * - R2
+     - The thresh bench gave no figure at any corner: ``$ROOT`` was expanded only in
+       its top deck, so ivlng loaded nothing, and its ``wrdata`` wrote into the project
+       root, where the corners overwrote one another.
+     - high
+     - Every include is copied into the run folder with ``$ROOT`` expanded, the
+       controller image is copied under a bare name, "mismatched XSPICE" in the log
+       fails the run, and every file is written in ``$SIGNOFF_DIR``.
+     - ``thresh`` at every corner; ``make test`` (the measurement tests of
+       ``tb/hfmeas.tcl``).
+   * - R3
+     - The chip bench at fast and sf and the calfail bench at slow, fast and sf stopped
+       with "Timestep too small".
+     - high
+     - A single failed Newton step at one of the circuit's fast regenerative events
+       (level shifters, comparators, latches) left every retry singular. The chip,
+       thresh and calfail decks now cap every step at 0.1 ns, and the chip and calfail
+       decks settle currents to 1 uA (``doc/design_notes.rst``, section "Whole-chip
+       convergence", with what else was tried).
+     - ``chip``, ``thresh`` and ``calfail`` at every corner. Copies of the chip deck ran
+       through at all five corners with the extracted core: 256 bits, 9 cycles, peak
+       read current 42.6 to 64.1 uA.
+   * - R4
+     - Standby 4.48 uA at fast and 125 C and 1.22 uA at fs (stretch, under 1 uA).
+     - medium
+     - Measured block by block and supply by supply (``tb/blocks/standby.sp``): the
+       phase logic's kit cells draw 2.06 uA at fast and 125 C, each sense stage 148 nA,
+       the program switches 310 nA from VPP. The level shifters' input pull-downs are
+       now stacked (144 nA to 38 nA) and hf_dly's bias node is held while idle.
+       Footers on the sense stages and on the code drivers would take about 0.8 uA more
+       and were left out: the first delays the latch, the second is not a kit cell as
+       drawn. The stretch row stays unmet.
+     - ``chip`` standby_ua: 3.93 uA at fast and 125 C and 0.916 uA at typ and 125 C
+       (schematic, whole circuit).
+   * - R5
+     - hf_dly used a kit inverter with its VDD pin tied to its output as a bare NMOS,
+       and its taps moved by -45% and +60% where passives and transistors cross.
+     - medium
+     - hf_dly is built from kit devices: rppd ramps into PMOS gate capacitors,
+       compared with a fraction of the same drive taken from an rppd divider, so the
+       delay is R C ln(1/(1-k)).
+     - ``tb/blocks/dly.sp`` at the five corners, the four crossings and six supply
+       variants: T1 14.1 to 18.0 ns, T2 30.9 to 39.0 ns (``doc/crossings.rst``).
+   * - R6
+     - Estimated wire loads were drawn as cap_cmim, which follows the capacitor corner
+       and is no wire.
+     - medium
+     - Wire estimates are plain capacitors (S in hf_colio, the bench bitline); the
+       drawn core carries its own extracted wiring and no estimate.
+     - LVS of the core (``signoff run signoff/core.toml``); the netlists.
+   * - R7
+     - CI took 27.7 min on 8 cores and 147 CPU-minutes; the chip bench took 15 to 25
+       min a corner.
+     - medium
+     - Not met. The 0.1 ns step cap that R3 needs makes the chip bench take about
+       30 min a corner (1853 to 1889 s, five corners together on 8 cores), so CI takes
+       more than 30 min. Listed as chip_slow_time in ``signoff/pending``; the times are
+       in ``doc/design_notes.rst``, section "Simulation time".
+     - ``.ci/run`` on a clean clone.
+
+Review of the revised read sequence
+-----------------------------------
+
+The reordered read sequence (R1) was reviewed before it was built by a reviewer who saw
+only the specification and the changed plan, and who worked each case at its worst
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The level shifters' delay (up to 5.7 ns) and a slow word-line edge could leave
+       the old word line on when the new one rises, or the new one short of its level
+       at T2.
+     - high
+     - The word line's time constant is 2.2 ns (hf_slew, 2.8 kOhm rppd); the old word
+       line falls after PRE has started to rise; level-shifter delays were measured at
+       2.1 to 5.7 ns. At slow the old word line is below 0.7 V 7.7 ns after the edge,
+       before T1 (14 ns or later).
+     - ``tb/blocks/ls.sp`` and the ``core`` bench at every corner and crossing.
+   * - V2
+     - Taking RDEN from a latch clocked by T1 could switch it while a word line is on.
+     - high
+     - RDEN rises at the edge that starts a read, when no word line is on, and falls
+       at T1 of the first cycle that is not a read, after the old word line has
+       fallen.
+     - ``core`` bench (reads over whole cycles from the first edge).
+   * - V3
+     - The sense trip moves with the code, so a window of trip points could break the
+       calibration's assumption of one threshold per code.
+     - medium
+     - Trip points measured at 0.32 to 0.40 VDD over the corners and crossings, for
+       codes 20 to 58.
+     - ``tb/blocks/pullup_sense.sp`` at every corner and crossing.
+   * - V4
+     - 60 ns of evaluation leaves about 2% of the bitline swing unsettled, which moves
+       the latched threshold off the DC one.
+     - medium
+     - Accepted: the latched threshold at slow is -6.0% (code 50 latched against 48 by
+       DC), inside the 10% limit; the 5% stretch row is missed at slow.
+     - ``thresh`` at slow (normal_err_pct).
+   * - V5
+     - Word-line edges during programming could push more than 100 uA through an
+       intact fuse of the selected row.
+     - medium
+     - The program word lines also reach their cells through hf_slew; the charge of a
+       program edge is about 0.3 pC.
+     - ``program`` at every corner (row unselected_leak).

@@ -99,14 +99,18 @@ proc merge {changes} {
     return [history 0 $out]
 }
 
+# Levels of the whole circuit, with the array variant of each bench
+set levels {spice/hf_top.spice spice/hf_phase.spice spice/hf_rowdrv.spice spice/hf_core.spice
+            spice/hf_colio.spice}
+set bench_levels [concat $levels tb/hf_array_bench.spice tb/hf_benchfuse.spice tb/hf_ctrl_cosim.spice]
+set calibration_levels [concat $levels tb/hf_array_cal.spice tb/hf_ctrl_cosim.spice]
+
 # Write the shared part of a chip-level deck
-proc common_deck {title clock_cycles controls} {
+proc common_deck {title clock_cycles controls includes} {
     global period
     set lines [list $title ""]
     lappend lines "* levels"
-    foreach path {spice/hf_top.spice spice/hf_phase.spice spice/hf_rowdrv.spice
-                  spice/hf_core.spice spice/hf_colio.spice tb/hf_array_bench.spice
-                  tb/hf_benchfuse.spice tb/hf_ctrl_cosim.spice} {
+    foreach path $includes {
         lappend lines ".include \$ROOT/$path"
     }
     lappend lines ".include sg13g2_stdcell.spice" ""
@@ -154,31 +158,49 @@ proc common_deck {title clock_cycles controls} {
     return $lines
 }
 
-# Write the control block that reduces and saves the run
+# Write the saves and the control block that reduce the run
 proc control_block {stop prefix vectors} {
-    set lines [list ".control" "set num_threads=1"]
-    lappend lines "* restore the usual time-step tolerance, which d_cosim would cut to 1, and allow 5 ns steps between edges"
-    lappend lines "set xtrtol=7" "tran 1n ${stop}n 0 5n" ""
+    set ammeters {}
+    for {set r 0} {$r < 16} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            lappend ammeters "i(v.xtop.xarr.xf${r}_${c}.vam)"
+        }
+    }
+    set thin_nodes {xtop.s_rep xtop.s0}
+    for {set c 1} {$c < 8} {incr c} {
+        lappend thin_nodes "xtop.xcol$c.s"
+    }
+    set saved [concat $ammeters v(vdd) i(vvdd) i(vvpp)]
+    foreach node $thin_nodes {
+        lappend saved "v($node)"
+    }
+    foreach vector $vectors {
+        if {[string match v(*) $vector] && $vector ni $saved} {
+            lappend saved $vector
+        }
+    }
+    set lines [list "* save only what the figures use, to keep the run small" [card ".save [join $saved]"] ""]
+
+    lappend lines "* Currents settle to 1 uA: an ammeter in series with a 1 Ohm intact bench fuse cannot"
+    lappend lines "* settle to 1 nA while its nodes settle to 10 uV (doc/design_notes.rst, Whole-chip convergence)."
+    lappend lines ".option abstol=1e-6" ""
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "* restore the usual time-step tolerance, which d_cosim would cut to 1, and keep every step"
+    lappend lines "* at 0.1 ns or less, so that no step spans a latch or a level shifter flipping"
+    lappend lines "set xtrtol=7" "tran 1n ${stop}n 0 0.1n" ""
 
     lappend lines "* largest fuse current and thin-oxide voltage, point by point"
     set first 1
-    for {set r 0} {$r < 16} {incr r} {
-        for {set c 0} {$c < 8} {incr c} {
-            set name "abs(i(v.xtop.xarr.xf${r}_${c}.vam))"
-            if {$first} {
-                lappend lines "let ifmax = $name"
-                set first 0
-            } else {
-                lappend lines "let ifmax = ifmax + ($name - ifmax) * ($name gt ifmax)"
-            }
+    foreach name $ammeters {
+        if {$first} {
+            lappend lines "let ifmax = abs($name)"
+            set first 0
+        } else {
+            lappend lines "let ifmax = ifmax + (abs($name) - ifmax) * (abs($name) gt ifmax)"
         }
     }
     lappend lines "let thin = v(vdd)"
-    foreach node {xtop.xcore.s_rep xtop.xcore.s0} {
-        lappend lines "let thin = thin + (abs(v($node)) - thin) * (abs(v($node)) gt thin)"
-    }
-    for {set c 1} {$c < 8} {incr c} {
-        set node "xtop.xcol$c.s"
+    foreach node $thin_nodes {
         lappend lines "let thin = thin + (abs(v($node)) - thin) * (abs(v($node)) gt thin)"
     }
     lappend lines "let qdd = integ(-i(vvdd))" "let qpp = integ(-i(vvpp))"
@@ -203,17 +225,17 @@ proc pattern_byte {row inverse} {
 }
 
 # Chip bench schedule
-# Calibration ends about ten cycles after reset release, so the pattern starts at edge 14.
+# Ready rises at edge 11, nine edges after the reset release, and the pattern starts at the next edge.
 set reset_release 300
-set pattern_start 14
+set pattern_start 12
 set pattern_edges {}
 for {set row 0} {$row < 16} {incr row} {
     lappend pattern_edges [list [expr {$pattern_start + $row}] $row 0]
 }
-set program_start 31
-set program_stop 36
-set margin_high_edge 42
-set inverse_start 46
+set program_start [expr {$pattern_start + 16}]
+set program_stop [expr {$program_start + 4}]
+set margin_high_edge [expr {$program_stop + 7}]
+set inverse_start [expr {$margin_high_edge + 2}]
 set inverse_edges {}
 for {set row 0} {$row < 16} {incr row} {
     lappend inverse_edges [list [expr {$inverse_start + $row}] $row 0]
@@ -224,8 +246,9 @@ set margin_low_edges {}
 for {set k $program_stop} {$k < $margin_high_edge} {incr k} {
     lappend margin_low_edges [list $k 15 0]
 }
-set switch_time [expr {[edge [expr {$margin_high_edge + 2}]] + 10}]
-set clock_cycles [expr {$inverse_start + 19}]
+# Switch the bench fuses once the margin-high read has latched, and stop the clock after the last read
+set switch_time [expr {[edge [expr {$margin_high_edge + 1}]] + 10}]
+set clock_cycles [expr {$inverse_start + 17}]
 set stop [expr {[edge $clock_cycles] + 350}]
 
 lassign [request_histories [concat $pattern_edges $margin_low_edges [list [list $margin_high_edge 15 1]] $inverse_edges]] rd margin addr_changes
@@ -242,7 +265,7 @@ foreach name {pcol0 pcol1 pcol2} {
     lappend controls $name [history 1 {}]
 }
 
-set lines [common_deck "hayfuse chip testbench" $clock_cycles $controls]
+set lines [common_deck "hayfuse chip testbench" $clock_cycles $controls $bench_levels]
 lappend lines "* bench fuses: odd cells programmed, then the inverse; cell (15, 7) blows after its pulse"
 lappend lines "vfuse_pa fuse_pa 0 pwl(0 0 ${switch_time}n 0 [expr {$switch_time + 20}]n 1)"
 lappend lines "vfuse_pb fuse_pb 0 pwl(0 1 ${switch_time}n 1 [expr {$switch_time + 20}]n 0)"
@@ -285,7 +308,9 @@ close $channel
 puts "wrote tb/chip_schedule.txt"
 
 # Calibration run of the thresh bench: reset, calibration, one normal and one margin read
-set cal_requests [list [list $pattern_start 0 0] [list [expr {$pattern_start + 1}] 0 1]]
+# Only the replica and column 0 carry their 16 cells, and the reads start at the first edge after ready.
+set cal_normal_edge $pattern_start
+set cal_requests [list [list $cal_normal_edge 0 0] [list [expr {$cal_normal_edge + 1}] 0 1]]
 lassign [request_histories $cal_requests] rd margin addr_changes
 array set addr $addr_changes
 set controls [list rst_n [history 0 [list $reset_release 1]] rd [merge $rd] margin [merge $margin]]
@@ -295,13 +320,17 @@ for {set bit 0} {$bit < 4} {incr bit} {
 foreach name {pgm pcol0 pcol1 pcol2} {
     lappend controls $name [history 0 {}]
 }
-set lines [common_deck "hayfuse calibration run for the threshold testbench" [expr {$pattern_start + 4}] $controls]
-lappend lines "* bench fuses all intact"
-lappend lines "vfuse_pa fuse_pa 0 0" "vfuse_pb fuse_pb 0 0" "vfuse_px fuse_px 0 0"
-lappend lines "vref_short ref_short 0 0" "vref_open ref_open 0 0" ""
+set cal_cycles [expr {$cal_normal_edge + 3}]
+set lines [common_deck "hayfuse calibration run for the threshold testbench" $cal_cycles $controls $calibration_levels]
 set vectors {v(clk) v(rden) v(rep) v(ready) v(cal_fail)}
 for {set k 0} {$k < 6} {incr k} { lappend vectors v(cb$k) v(code$k) }
-lappend lines ".control" "set num_threads=1" "set xtrtol=7" "tran 1n [expr {[edge [expr {$pattern_start + 4}]] + 50}]n 0 5n" "linearize [join $vectors]"
+lappend lines ".save [join $vectors]"
+lappend lines "* The replica's last trial latches within a few mV of its trip, so run this short deck at the"
+lappend lines "* tighter tolerance. At 1e-3 it also stalled at typ on the edge that ends calibration."
+lappend lines ".option reltol=1e-4" ""
+lappend lines ".control" "set num_threads=1" "set xtrtol=7"
+lappend lines "* keep every step at 0.1 ns or less, so that no step spans a latch or a level shifter flipping"
+lappend lines "tran 1n [edge [expr {$cal_normal_edge + 2}]]n 0 0.1n" "linearize [join $vectors]"
 lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata thresh_cal.dat [join $vectors]"
 lappend lines ".endc" "" ".end"
 
@@ -316,36 +345,45 @@ set channel [open [file join $root tb thresh_schedule.txt] w]
 puts $channel "# Generated by scripts/gen_benches.tcl: read edges of the calibration run"
 puts $channel "period $period"
 puts $channel "first_edge $first_edge"
-puts $channel "normal_read $pattern_start"
-puts $channel "margin_read [expr {$pattern_start + 1}]"
+puts $channel "normal_read $cal_normal_edge"
+puts $channel "margin_read [expr {$cal_normal_edge + 1}]"
 close $channel
 puts "wrote tb/thresh_schedule.txt"
 
 # Calfail bench: reference shorted, then open, with reads requested after each calibration
-# The second calibration starts at the second release and fails about ten cycles later.
-set second_release 2200
-set calfail_checks [list shorted 19 open 38]
+# Each calibration raises ready eight edges after the first edge that follows its release.
+set calfail_reads 4
+set first_reads $pattern_start
+set first_check [expr {$first_reads + $calfail_reads}]
+set reset_again [expr {[edge $first_check] + 50}]
+set reference_switch [expr {$reset_again + 100}]
+set second_release [expr {$reset_again + 200}]
+set second_reads [expr {($second_release - $first_edge) / $period + 1 + 9}]
+set second_check [expr {$second_reads + $calfail_reads}]
+set calfail_checks [list shorted $first_check open $second_check]
 set calfail_requests {}
-foreach first {14 33} {
-    for {set row 0} {$row < 4} {incr row} {
+foreach first [list $first_reads $second_reads] {
+    for {set row 0} {$row < $calfail_reads} {incr row} {
         lappend calfail_requests [list [expr {$first + $row}] $row 0]
     }
 }
 lassign [request_histories $calfail_requests] rd margin addr_changes
 array set addr $addr_changes
-set controls [list rst_n [history 0 [list $reset_release 1 2000 0 $second_release 1]] rd [merge $rd] margin [merge $margin]]
+set controls [list rst_n [history 0 [list $reset_release 1 $reset_again 0 $second_release 1]] rd [merge $rd] margin [merge $margin]]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend controls addr$bit [merge $addr($bit)]
 }
 foreach name {pgm pcol0 pcol1 pcol2} {
     lappend controls $name [history 0 {}]
 }
-set lines [common_deck "hayfuse calibration failure testbench" 40 $controls]
+set calfail_cycles [expr {$second_check + 1}]
+set calfail_stop [edge $calfail_cycles]
+set lines [common_deck "hayfuse calibration failure testbench" $calfail_cycles $controls $bench_levels]
 lappend lines "* bench fuses all intact; the reference shorted, then open"
 lappend lines "vfuse_pa fuse_pa 0 0" "vfuse_pb fuse_pb 0 0" "vfuse_px fuse_px 0 0"
-lappend lines "vref_short ref_short 0 pwl(0 1 2100n 1 2110n 0)"
-lappend lines "vref_open ref_open 0 pwl(0 0 2100n 0 2110n 1)" ""
-set lines [concat $lines [control_block 4000 calfail {v(clk) v(rst_n) v(rd) v(ready) v(cal_fail) qdd qpp}]]
+lappend lines "vref_short ref_short 0 pwl(0 1 ${reference_switch}n 1 [expr {$reference_switch + 10}]n 0)"
+lappend lines "vref_open ref_open 0 pwl(0 0 ${reference_switch}n 0 [expr {$reference_switch + 10}]n 1)" ""
+set lines [concat $lines [control_block $calfail_stop calfail {v(clk) v(rst_n) v(rd) v(ready) v(cal_fail) qdd qpp}]]
 
 set channel [open [file join $root tb calfail.sp] w]
 puts $channel [lindex $lines 0]
@@ -361,7 +399,8 @@ puts $channel "first_edge $first_edge"
 foreach {name k} $calfail_checks {
     puts $channel "check $name $k"
 }
-puts $channel "window 14 19"
-puts $channel "window 33 38"
+puts $channel "window $first_reads $first_check"
+puts $channel "window $second_reads $second_check"
+puts $channel "stop $calfail_stop"
 close $channel
 puts "wrote tb/calfail_schedule.txt"

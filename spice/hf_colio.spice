@@ -7,6 +7,6 @@ xrsw BL RDEN S VSS hf_rsw
 xpu VDD S PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5 hf_pullup
 xsense S SRST SAEN_B DOUT VDD VSS hf_sense
 
-* S wire, about 30 fF estimated
-xcs S VSS cap_cmim w=4.5u l=4.5u
+* S wire, estimated
+cs S VSS 30f
 .ends hf_colio

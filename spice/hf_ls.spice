@@ -4,7 +4,10 @@
 
 * input inverter on VDD
 xip INB IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xin INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The pull-down is two devices in series, so the idle shifter (IN low) leaks a quarter
+* as much from VDD. INB only has to fall before the core flips, which takes nanoseconds.
+xin INB IN ins VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xins ins IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cross-coupled core
 * The pull-downs see only VDD on their gates, so they are made far stronger than the pull-ups to win at sf and -40 C.

@@ -15,48 +15,62 @@ xclk clk CLK VDD VSS sg13g2_buf_2            $ two phase gates and a short wire
 xdlyin DLY_IN CLK VDD VSS sg13g2_buf_2       $ one buffer input in hf_dly
 
 * Controller inputs with a wide fan-out
-xrden rden RDEN_C VDD VSS sg13g2_buf_1       $ three gate inputs
-xrdenout RDEN_IN RDEN_C VDD VSS sg13g2_buf_2 $ one level-shifter input
+xrden rden RDEN_C VDD VSS sg13g2_buf_1       $ five gate inputs
 xwwl wwl WWL_C VDD VSS sg13g2_buf_4          $ 16 gate inputs
 
 * Program selects
-xpsel0 PSEL_IN0 PSEL_C0 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel1 PSEL_IN1 PSEL_C1 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel2 PSEL_IN2 PSEL_C2 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel3 PSEL_IN3 PSEL_C3 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel4 PSEL_IN4 PSEL_C4 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel5 PSEL_IN5 PSEL_C5 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel6 PSEL_IN6 PSEL_C6 VDD VSS sg13g2_buf_2 $ one level-shifter input
-xpsel7 PSEL_IN7 PSEL_C7 VDD VSS sg13g2_buf_2 $ one level-shifter input
+xpsel0 PSEL_IN0 PSEL_C0 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel1 PSEL_IN1 PSEL_C1 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel2 PSEL_IN2 PSEL_C2 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel3 PSEL_IN3 PSEL_C3 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel4 PSEL_IN4 PSEL_C4 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel5 PSEL_IN5 PSEL_C5 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel6 PSEL_IN6 PSEL_C6 VDD VSS sg13g2_buf_1 $ one level-shifter input
+xpsel7 PSEL_IN7 PSEL_C7 VDD VSS sg13g2_buf_1 $ one level-shifter input
 
 * Evaluation window, from T2 to the next rising edge of a read cycle
 xhold hold_n T2 clk VDD VSS sg13g2_nand2b_1  $ low from the edge until T2
 xeval eval rden hold_n VDD VSS sg13g2_and2_2 $ eight gate inputs
-xph phase eval VDD VSS sg13g2_inv_2          $ two buffer inputs
+xph phase eval VDD VSS sg13g2_inv_2          $ one buffer input
 
 * Precharge, sense reset and latch enable
 xpregate pre_n eval PREOFF_C VDD VSS sg13g2_nor2_1 $ one buffer input
-xpre PRE pre_n VDD VSS sg13g2_buf_8          $ nine hf_pre gates, about 0.6 pF
-xsrst SRST phase VDD VSS sg13g2_buf_4        $ nine reset gates and the wire
+* A weak buffer shapes PRE's edges to 2 ns or more (10 to 90% at fast), because PRE
+* turns on while the old word line still holds MR on, and a fast edge sends its channel
+* charge through the selected fuse.
+xpre PRE pre_n VDD VSS sg13g2_buf_1          $ nine hf_pre gates, about 0.65 pF
+* SRST grounds S only while RDEN is off. In a read, PRE holds S through the read switch,
+* so a column that read '1' is discharged at PRE's slow edge. A fast reset of S in seven
+* such columns pulls RDEN and the pull-up gates down through their gate capacitance and
+* kicks a selected intact column by tens of uA.
+xsrst SRST rden rdenq VDD VSS sg13g2_nor2_2  $ nine reset gates and the wire
 xsaen SAEN_B phase VDD VSS sg13g2_buf_4      $ nine latch enables and the wire
 
-* Pull-up enables, low only inside the evaluation window
-xpugate0 pu_n0 CB_C0 eval VDD VSS sg13g2_nand2_1 $ one buffer input
-xpu0 PU_B0 pu_n0 VDD VSS sg13g2_buf_2        $ 9 unit gates, about 0.2 pF
-xpugate1 pu_n1 CB_C1 eval VDD VSS sg13g2_nand2_1 $ one buffer input
-xpu1 PU_B1 pu_n1 VDD VSS sg13g2_buf_2        $ 18 unit gates, about 0.4 pF
-xpugate2 pu_n2 CB_C2 eval VDD VSS sg13g2_nand2_1 $ one buffer input
-xpu2 PU_B2 pu_n2 VDD VSS sg13g2_buf_4        $ 36 unit gates, about 0.8 pF
-xpugate3 pu_n3 CB_C3 eval VDD VSS sg13g2_nand2_1 $ one buffer input
-xpu3 PU_B3 pu_n3 VDD VSS sg13g2_buf_8        $ 72 unit gates, about 1.7 pF
-xpugate4 pu_n4 CB_C4 eval VDD VSS sg13g2_nand2_1 $ one buffer input
-xpu4 PU_B4 pu_n4 VDD VSS sg13g2_buf_16       $ 144 unit gates, about 3.3 pF
-xpugate5 pu_n5 CB_C5 eval VDD VSS sg13g2_nand2_2 $ two buffer inputs
-xpu5 PU_B5 pu_n5 VDD VSS sg13g2_buf_16       $ 288 unit gates, about 6.6 pF
-xpu5b PU_B5 pu_n5 VDD VSS sg13g2_buf_16      $ in parallel, for 3 ns edges at slow
+* Pull-up code and read switch, switched only while no read word line is on
+* The code is taken at T1, after the old word line has fallen and before the new one
+* rises. RDEN rises at the edge that starts a read, when no word line was on, and falls
+* at T1 of the first cycle that is not a read.
+xcbl0 cbq0 CB_C0 T1 VDD VSS sg13g2_dlhq_1    $ one inverter input
+xcbl1 cbq1 CB_C1 T1 VDD VSS sg13g2_dlhq_1    $ one inverter input
+xcbl2 cbq2 CB_C2 T1 VDD VSS sg13g2_dlhq_1    $ one inverter input
+xcbl3 cbq3 CB_C3 T1 VDD VSS sg13g2_dlhq_1    $ one inverter input
+xcbl4 cbq4 CB_C4 T1 VDD VSS sg13g2_dlhq_1    $ one inverter input
+xcbl5 cbq5 CB_C5 T1 VDD VSS sg13g2_dlhq_1    $ two inverter inputs
+xpu0 PU_B0 cbq0 VDD VSS sg13g2_inv_2         $ 9 unit gates, about 0.23 pF
+xpu1 PU_B1 cbq1 VDD VSS sg13g2_inv_2         $ 18 unit gates, about 0.45 pF
+xpu2 PU_B2 cbq2 VDD VSS sg13g2_inv_4         $ 36 unit gates, about 0.9 pF
+xpu3 PU_B3 cbq3 VDD VSS sg13g2_inv_8         $ 72 unit gates, about 1.8 pF
+xpu4 PU_B4 cbq4 VDD VSS sg13g2_inv_16        $ 144 unit gates, about 3.6 pF
+xpu5 PU_B5 cbq5 VDD VSS sg13g2_inv_16        $ 288 unit gates, about 7.3 pF
+xpu5b PU_B5 cbq5 VDD VSS sg13g2_inv_16       $ in parallel, to settle before MR turns on
+xrdl rdenq rden T1 VDD VSS sg13g2_dlhq_1     $ two gate inputs
+xrdenout RDEN_IN rden rdenq VDD VSS sg13g2_or2_2 $ one level-shifter input
 
-* Read word-line window, from T1 to the next rising edge
-xwlgate wl_on T1 clk VDD VSS sg13g2_nand2b_1 $ one buffer input
+* Read word-line window, from T1 until PRE has risen after the next rising edge
+* The old word line falls only once PRE has started to turn on, so the selected intact
+* fuse no longer carries the whole read current when MR's gate charge leaves through it.
+xwlpre wl_stop_n clk PRE VDD VSS sg13g2_nand2_1 $ one gate input
+xwlgate wl_on T1 wl_stop_n VDD VSS sg13g2_or2_1 $ one gate input
 xwlen wl_en wl_on rden VDD VSS sg13g2_and2_2 $ 17 gate inputs
 xrwl0 RWL_IN0 ROW_C0 wl_en VDD VSS sg13g2_and2_1 $ one level-shifter input
 xrwl1 RWL_IN1 ROW_C1 wl_en VDD VSS sg13g2_and2_1 $ one level-shifter input

@@ -32,9 +32,13 @@ xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL_REP WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 W
 + WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
 + RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL_REP VSS hf_array
 
-* replica and column 0
-xcore BL_REP BL0 PRE SRST SAEN_B RDEN PSEL_B0 PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5 DREP
-+ D0 VDD VPPR VSS hf_core
+* replica and column 0: read paths in the drawn core, precharge and program switches beside it
+xcore BL_REP BL0 S_REP S0 RDEN SRST SAEN_B PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5 DREP D0
++ VDD VSS hf_core
+xpre_rep BL_REP PRE VSS hf_pre
+xpsw_rep VPPR VPPR BL_REP hf_psw
+xpre0 BL0 PRE VSS hf_pre
+xpsw0 VPPR PSEL_B0 BL0 hf_psw
 
 * columns 1 to 7
 xcol1 BL1 PRE SRST SAEN_B RDEN PSEL_B1 PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5 D1 VDD VPPR

@@ -6,8 +6,19 @@ source [file join $root tb hfmeas.tcl]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
+# Refuse a run that ngspice cut short or that ran without the controller
+set channel [open [file join $folder run.log] r]
+set failure [hfmeas::log_failure [read $channel]]
+close $channel
+if {$failure ne ""} {
+    puts stderr "calfail: run.log: $failure"
+    exit 1
+}
+
 # Load the waveforms
+puts "reading [file join $folder calfail_logic.dat]"
 set logic [hfmeas::read_wrdata [file join $folder calfail_logic.dat]]
+puts "reading [file join $folder calfail_raw.dat]"
 set raw [hfmeas::read_wrdata [file join $folder calfail_raw.dat]]
 set time [dict get $logic time]
 
@@ -25,12 +36,19 @@ foreach line [split [read $channel] "\n"] {
         first_edge { set first_edge [expr {[lindex $fields 1] * 1e-9}] }
         check { lappend checks [lindex $fields 1] [lindex $fields 2] }
         window { lappend windows [lindex $fields 1] [lindex $fields 2] }
+        stop { set stop [expr {[lindex $fields 1] * 1e-9}] }
         default { error "calfail: unknown schedule line '$line'" }
     }
 }
 close $channel
-if {[llength $checks] != 4 || [llength $windows] != 4} {
-    error "calfail: the schedule needs two checks and two windows"
+if {[llength $checks] != 4 || [llength $windows] != 4 || ![info exists stop]} {
+    error "calfail: the schedule needs two checks, two windows and the stop time"
+}
+
+# Linearize pads a cut-short run with zeros, so the unresampled data must reach the end
+if {[lindex [dict get $raw time] end] < $stop - 1e-12} {
+    puts stderr "calfail: the run ends at [lindex [dict get $raw time] end] s, before $stop s"
+    exit 1
 }
 proc edge {k} {
     global period first_edge

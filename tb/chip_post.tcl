@@ -28,12 +28,28 @@ proc edge {k} {
     return [expr {$first_edge + $k * $period}]
 }
 
+# Refuse a run that ngspice cut short or that ran without the controller
+set channel [open [file join $folder run.log] r]
+set failure [hfmeas::log_failure [read $channel]]
+close $channel
+if {$failure ne ""} {
+    puts stderr "chip: run.log: $failure"
+    exit 1
+}
+
 # Load the waveforms
 puts "reading [file join $folder chip_logic.dat]"
 set logic [hfmeas::read_wrdata [file join $folder chip_logic.dat]]
 puts "reading [file join $folder chip_raw.dat]"
 set raw [hfmeas::read_wrdata [file join $folder chip_raw.dat]]
 set time [dict get $logic time]
+
+# Linearize pads a cut-short run with zeros, so the unresampled data must reach the end
+set stop [expr {[lindex $schedule(standby_window) 1] * 1e-9}]
+if {[lindex [dict get $raw time] end] < $stop - 1e-12} {
+    puts stderr "chip: the run ends at [lindex [dict get $raw time] end] s, before $stop s"
+    exit 1
+}
 
 # Read the output byte just before an edge
 proc byte_at {k} {

@@ -34,7 +34,7 @@ proc dcthresh::head {title} {
     set text "* $title\n"
     append text ".include [setting HEADER]\n"
     append text ".include [setting NETLIST]\n"
-    append text ".include [file join $root spice hf_colio.spice]\n\n"
+    append text ".include [local_copy [file join $root spice hf_colio.spice]]\n\n"
 
     append text "* supplies\n"
     append text "vdd vdd 0 $vdd\n"
@@ -159,28 +159,81 @@ proc dcthresh::run {name deck} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
+    return [run_in $folder deck.sp run.log]
+}
 
-    set log [file join $folder run.log]
+# Run ngspice on a deck in a folder, return its log, and fail on any simulator error
+proc dcthresh::run_in {folder deck log} {
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b deck.sp >& run.log} message]
+    set failed [catch {exec ngspice -b $deck >& $log} message]
     cd $here
 
-    set channel [open $log r]
+    set path [file join $folder $log]
+    if {![file readable $path]} {
+        error "dcthresh: ngspice wrote no log in $folder"
+    }
+    set channel [open $path r]
     set text [read $channel]
     close $channel
+    set line [hfmeas::log_failure $text]
+    if {$line ne ""} {
+        error "dcthresh: $path: $line"
+    }
     if {$failed} {
         error "dcthresh: ngspice failed in $folder: $message"
     }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(warning|note)\M} $line]} {
-            continue
-        }
-        if {[regexp -nocase {\merror\M|aborted|singular matrix|timestep too small|no convergence|\mfailed\M|fatal} $line]} {
-            error "dcthresh: $folder/run.log: $line"
-        }
-    }
     return $text
+}
+
+# Copy a project file into the run folder with $ROOT expanded, and return the copy's path
+proc dcthresh::local_copy {path} {
+    variable root
+    variable copies
+    set path [file normalize $path]
+    if {[info exists copies($path)]} {
+        return $copies($path)
+    }
+    set relative [string trimleft [string range $path [string length $root] end] /]
+    if {[string first $root/ $path] != 0} {
+        set relative [file tail $path]
+    }
+    set copy [file join [setting DIR] include [string map {/ _} $relative]]
+    set copies($path) $copy
+
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set out {}
+    foreach line $lines {
+        lappend out [local_line $line]
+    }
+    file mkdir [file dirname $copy]
+    set channel [open $copy w]
+    puts -nonewline $channel [join $out "\n"]
+    close $channel
+    return $copy
+}
+
+# Expand $ROOT in one deck line and point its includes and co-simulator images at local copies
+proc dcthresh::local_line {line} {
+    variable root
+    set line [string map [list {$ROOT} $root] $line]
+    if {[regexp -nocase {^\s*\.inc(lude)?\s+"?([^"\s]+)"?\s*$} $line -> _ path]} {
+        if {[file pathtype $path] eq "absolute" && [string first $root/ $path] == 0} {
+            return ".include [local_copy $path]"
+        }
+        return $line
+    }
+
+    # ngspice lowercases the deck, quoted paths included, so an image is run from the run folder by a bare name.
+    if {[regexp {sim_args=\["([^"]+)"\]} $line -> image]} {
+        set name [string tolower [file tail $image]]
+        file mkdir [setting DIR]
+        file copy -force $image [file join [setting DIR] $name]
+        set line [string map [list $image ./$name] $line]
+    }
+    return $line
 }
 
 # Pick a figure echoed by the control block out of a log

@@ -7,6 +7,10 @@ xfuse BL mid VSS hf_fuse
 vam mid blown 0
 
 * programmed resistance
-* CTL at 0 V leaves 1 mOhm, an intact fuse; 1 V adds rprog.
-bprog blown FN I=V(blown,FN)/(1m + rprog*V(CTL))
+* CTL at 0 V gives 1 S in series with the fuse (intact), 1 V gives 1/rprog.
+* It is written as a conductance linear in CTL, because the resistance 1 mOhm + rprog*V(CTL)
+* reaches zero once a Newton iterate puts CTL 50 nV below ground, and the NaN ends the run.
+* The intact state is 1 Ohm rather than 1 mOhm, so the matrix holds no 1 kS entry beside
+* the picosiemens of the off devices. It adds 0.7% to an intact fuse.
+bprog blown FN I=V(blown,FN)*((1 - V(CTL)) + V(CTL)/rprog)
 .ends hf_benchfuse

@@ -188,3 +188,20 @@ proc hfmeas::average {ts charges t0 t1} {
     set q1 [hfmeas::sample $ts $charges $t1]
     return [expr {($q1 - $q0) / ($t1 - $t0)}]
 }
+
+# Return the first line of an ngspice log that voids its run, or an empty string
+proc hfmeas::log_failure {text} {
+    foreach line [split $text "\n"] {
+        # d_cosim reports an image that failed to load only as a warning
+        if {[regexp {mismatched XSPICE/co-simulator} $line]} {
+            return [string trim $line]
+        }
+        if {[regexp -nocase {^\s*(warning|note)\M} $line]} {
+            continue
+        }
+        if {[regexp -nocase {\merror\M|aborted|singular matrix|timestep too small|no convergence|\mfailed\M|fatal|unable to open} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

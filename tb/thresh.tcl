@@ -8,7 +8,7 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-# Write the calibration deck around the generated body
+# Write the calibration deck and local copies of its includes
 set channel [open [file join $root tb thresh_cal.sp] r]
 set body [split [read $channel] "\n"]
 close $channel
@@ -17,27 +17,24 @@ foreach line [lrange $body 1 end] {
     if {$line eq ".include sg13g2_stdcell.spice"} {
         set line ".include $cells"
     }
-    lappend lines [string map [list {$ROOT} $root] $line]
+    lappend lines [dcthresh::local_line $line]
 }
-set deck [file join $folder thresh_cal.sp]
-set channel [open $deck w]
+set channel [open [file join $folder thresh_cal.sp] w]
 puts $channel [join $lines "\n"]
 close $channel
 
 # Run calibration with the controller in d_cosim
-puts "running calibration in $folder"
-if {[catch {exec ngspice -b $deck > [file join $folder thresh_cal.log] 2>@1} message]} {
+puts "thresh: running calibration in $folder"
+set started [clock seconds]
+if {[catch {dcthresh::run_in $folder thresh_cal.sp thresh_cal.log} message]} {
     puts stderr "thresh: calibration run failed: $message"
     exit 1
 }
-set channel [open [file join $folder thresh_cal.log] r]
-set log [read $channel]
-close $channel
-if {[regexp -line {^\s*(Error|ERROR|Fatal).*$|Timestep too small|simulation\(s\) aborted} $log found]} {
-    puts stderr "thresh: calibration run reported: $found"
+puts "thresh: calibration run took [expr {[clock seconds] - $started}] s"
+if {[catch {hfmeas::read_wrdata [file join $folder thresh_cal.dat]} data]} {
+    puts stderr "thresh: $data"
     exit 1
 }
-set data [hfmeas::read_wrdata [file join $folder thresh_cal.dat]]
 set time [dict get $data time]
 
 # Read a bus of the controller at one time
@@ -83,11 +80,19 @@ set margin_code [bus cb 6 $margin_time]
 puts "controller: code $code, normal read code $normal_code, margin read code $margin_code"
 
 # Sweep a bench fuse on column 0 at each code, and calibrate by DC for comparison
-set thresholds [dcthresh::thresholds [lsort -unique -integer [list $normal_code $margin_code 32]] {0}]
+puts "thresh: sweeping column 0 and calibrating the replica by DC"
+if {[catch {dcthresh::thresholds [lsort -unique -integer [list $normal_code $margin_code 32]] {0}} thresholds]} {
+    puts stderr "thresh: $thresholds"
+    exit 1
+}
 set normal [dict get $thresholds $normal_code 0]
 set margin [dict get $thresholds $margin_code 0]
 set mid [dict get $thresholds 32 0]
-lassign [dcthresh::calibrate] dc_code reference
+if {[catch {dcthresh::calibrate} result]} {
+    puts stderr "thresh: $result"
+    exit 1
+}
+lassign $result dc_code reference
 puts "column 0 thresholds: normal $normal, margin $margin, code 32 $mid; reference $reference; DC search code $dc_code"
 
 puts "normal_err_pct = [format %.3f [expr {($normal - $reference) / $reference * 100.0}]]"

@@ -125,3 +125,56 @@ check wrdata_refuses_garbled_missing_ragged {
     refuses {hfmeas::read_wrdata [file join $cases wrdata_ragged.txt]}
     refuses {hfmeas::read_wrdata [file join $cases no_such_file.txt]}
 }
+
+check log_failure_finds_voiding_lines {
+    set clean "Warning: redefinition of .subckt sg13g2_buf_1, ignored\nNote: No compatibility mode selected!\nTotal iterations = 5041\n"
+    if {[hfmeas::log_failure $clean] ne ""} {
+        error "clean log refused"
+    }
+    foreach line {
+        "doAnalyses: TRAN:  Timestep too small; time = 1.66652e-06, timestep = 6.25e-21: cause unrecorded."
+        "Instance: a.xctrl.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 21/0."
+        "\$root/build/rtl/hf_ctrl.vvp: Unable to open input file."
+        "tran simulation(s) aborted"
+    } {
+        if {[hfmeas::log_failure "$clean$line\n"] ne $line} {
+            error "missed '$line'"
+        }
+    }
+}
+
+check local_copy_expands_every_level {
+    source [file join $root tb dcthresh.tcl]
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set folder [file join [pwd] build tests local_copy]
+    file delete -force $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set top [dcthresh::local_line ".include \$ROOT/tests/cases/deck_top.spice"]
+    set ::env(SIGNOFF_DIR) $saved
+    if {![regexp {^\.include (\S+)$} $top -> copy] || [string first $folder/ $copy] != 0} {
+        error "include not redirected: $top"
+    }
+    set text ""
+    foreach level [glob -directory [file join $folder include] *] {
+        set channel [open $level r]
+        append text [read $channel]
+        close $channel
+    }
+    if {[string first {$ROOT} $text] >= 0 || [string first "sim_args=\[\"./deck_image.vvp\"\]" $text] < 0} {
+        error "copies still name the project: $text"
+    }
+    if {![file exists [file join $folder deck_image.vvp]]} {
+        error "image not copied"
+    }
+}
+
+check local_copy_refuses_missing_include {
+    source [file join $root tb dcthresh.tcl]
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) [file join [pwd] build tests local_copy]
+    set refused [catch {dcthresh::local_line ".include \$ROOT/tests/cases/no_such_level.spice"}]
+    set ::env(SIGNOFF_DIR) $saved
+    if {!$refused} {
+        error "accepted a missing include"
+    }
+}

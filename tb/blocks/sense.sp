@@ -18,7 +18,7 @@ xsense s srst saen_b dout vdd 0 hf_sense
 * DOUT load: a kit-sized gate and 20 fF
 xln dload dout 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
 xlp dload dout vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-xcl dout 0 cap_cmim w=3.65u l=3.65u
+cl dout 0 20f
 
 .save v(s) v(dout) v(saen_b)
 .tran 0.05n 200n

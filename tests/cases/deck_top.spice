@@ -1,0 +1,3 @@
+* top level
+.include $ROOT/tests/cases/deck_leaf.spice
+r1 a b 1k
