@@ -121,46 +121,101 @@ Integration rules
 Results
 -------
 
-These figures come from schematic runs at the corner named. The thresholds, the
-other corners and mismatch are run by ``make check``.
+These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff run``).
+In the chip, calfail and calibration runs the core (replica and column 0) is the drawn
+and extracted layout, and every other block its schematic; the other runs are schematic
+throughout. Least and greatest are over typ, slow, fast, sf and fs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Measured
+     - Least
+     - Typical
+     - Greatest
      - Run
    * - Bits read right, both patterns
      - 256
-     - 256 at typ
-     - ``signoff sim signoff/hayfuse.toml chip --corner typ``, schematic
+     - 256
+     - 256
+     - 256
+     - ``chip``
    * - Calibration
      - 16 cycles or fewer
-     - 9 cycles, code 37, at typ
-     - same chip run, schematic
+     - 9 cycles
+     - 9 cycles
+     - 9 cycles
+     - ``chip``
+   * - Calibrated code
+     - 20 to 63
+     - 24 (fast)
+     - 33
+     - 50 (slow)
+     - ``thresh``
+   * - Normal-read threshold against the reference
+     - within 10%
+     - -6.01% (slow)
+     - -2.26%
+     - -1.69% (fs)
+     - ``thresh``
+   * - Margin threshold over normal threshold
+     - 1.4 to 1.6
+     - 1.505 (sf)
+     - 1.506
+     - 1.532 (fs)
+     - ``thresh``
+   * - Threshold at mid code 32, before calibration
+     - none
+     - 6.52 kOhm (fast)
+     - 10.08 kOhm
+     - 16.58 kOhm (slow)
+     - ``thresh``
    * - Peak read current, intact fuse
      - 100 uA
-     - 174 uA at typ (unmet, see ``signoff/pending``)
-     - same chip run, schematic
+     - 42.6 uA (slow)
+     - 49.4 uA
+     - 64.1 uA (fast)
+     - ``chip``
    * - Read supply current
-     - 1.2 mA
-     - 0.437 mA at typ
-     - same chip run, schematic
-   * - Standby current (stretch)
+     - 1.2 mA at typical
+     - 0.386 mA (slow)
+     - 0.475 mA
+     - 0.586 mA (fast)
+     - ``chip``
+   * - Standby current (stretch: 1 uA at fast and 125 C)
      - 1 uA
-     - 0.026 uA at typ, 27 C
-     - same chip run, schematic
+     - 0.009 uA (sf)
+     - 0.026 uA
+     - 3.93 uA (fast, 125 C), missed
+     - ``chip``
    * - Program current, 200 Ohm fuse
-     - 10 mA or more
-     - 10.76 mA at slow
-     - ``signoff sim signoff/hayfuse.toml program --corner slow``, schematic
-   * - Unselected fuse current
+     - 10 mA or more at slow
+     -
+     -
+     - 10.72 mA (slow)
+     - ``program``
+   * - Unselected fuse current while programming
+     - under 1 uA at fast and 125 C
+     -
+     -
+     - 0.0095 uA
+     - ``program``
+   * - Fuse current during power-up
      - under 1 uA
-     - 0.0095 uA at fast, 125 C
-     - program testbench, schematic
-   * - Peak read current after a VDD step
+     - 0.044 uA (slow)
+     - 0.075 uA
+     - 0.095 uA (fast)
+     - ``powerup``
+   * - Peak read current after a VDD step (calibrated at 1.08 V, read at 1.32 V)
      - 100 uA
-     - 70.5 uA at fast
-     - ``signoff sim signoff/hayfuse.toml vddstep --corner fast``, schematic
-
+     - 57.5 uA (slow)
+     - 64.3 uA
+     - 71.5 uA (fast)
+     - ``vddstep``
+   * - Worst column threshold, 10 mismatch samples at typical
+     - 15%
+     - 2.61%
+     -
+     - 3.67%
+     - ``mismatch``

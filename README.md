@@ -26,27 +26,70 @@ the reference at every corner. A margin read uses two thirds of that code.
 
 ## Results
 
-This is a first cut at transistor level. Every figure below comes from the schematic
-(no block is drawn yet), with the controller in d_cosim where the bench says so. Rows
-not yet met are listed in `signoff/pending`, with their figures.
+Figures from `make check` on a clean clone on 2026-12-23 (`signoff run
+signoff/hayfuse.toml` and `signoff run signoff/core.toml`, 8 cores). In the whole-circuit
+benches (chip, calfail, the calibration run of thresh) the core is the drawn and
+extracted hf_core and every other block is its schematic; the other benches are schematic
+throughout. Each row is given at its worst corner of typ, slow, fast, sf and fs (at the
+corner that the specification names, where it names one). Rows not yet met and parts
+not yet built are listed in `signoff/pending`.
 
-| Figure | Limit | Measured | Run |
-|---|---|---|---|
-| Bits read right, both patterns | 256 | 256 at typ | `signoff sim signoff/hayfuse.toml chip --corner typ`, schematic |
-| Calibration | 16 cycles or fewer | 9 cycles, code 37, at typ | same chip run, schematic |
-| Peak read current, intact fuse | 100 uA | 174 uA at typ, unmet | same chip run, schematic |
-| Read supply current | 1.2 mA | 0.437 mA at typ | same chip run, schematic |
-| Program current, 200 Ohm fuse | 10 mA or more | 10.76 mA at slow | `signoff sim signoff/hayfuse.toml program --corner slow`, schematic |
-| Peak read current after a VDD step | 100 uA | 70.5 uA at fast | `signoff sim signoff/hayfuse.toml vddstep --corner fast`, schematic |
+| Row | Limit | Worst | Where | Run | View |
+|---|---|---|---|---|---|
+| function_typ: both patterns read at typ | 256 bits | 256 | typ | `chip` | extracted core |
+| read_patterns: both patterns, every corner | 256 bits | 256 | all five | `chip` | extracted core |
+| cal_cycles | 1 to 16 cycles | 9 | all five | `chip` | extracted core |
+| read_peak: intact 200 Ohm fuse | at most 100 uA | 64.1 uA | fast | `chip` | extracted core |
+| core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
+| read_supply | at most 1.2 mA | 0.475 mA | typ | `chip` | extracted core |
+| standby (stretch) | at most 1 uA | 3.93 uA, missed | fast, 125 C | `chip` | extracted core |
+| thresh_normal | -10 to 10% | -6.01% | slow | `thresh` | extracted core in calibration, schematic column in the DC sweep |
+| thresh_normal_5pct (stretch) | -5 to 5% | -6.01%, missed | slow | `thresh` | as above |
+| cal_code | 20 to 63 | 24 (50 at slow) | fast | `thresh` | as above |
+| margin_ratio | 1.4 to 1.6 | 1.532 | fs | `thresh` | as above |
+| mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | schematic |
+| thresh_mismatch, 10 fixed-seed samples | at most 15% | 3.67% | typ | `mismatch` | schematic |
+| program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
+| unselected_leak | at most 1 uA | 0.0095 uA | fast, 125 C | `program` | schematic |
+| fuse_peak_powerup (project row) | at most 1 uA | 0.095 uA | fast | `powerup` | schematic |
+| thin_oxide (project row) | at most 1.45 V | 1.320 V | fast | `chip` | extracted core |
+| margin_read (project row) | 1 | 1 | all five | `chip` | extracted core |
+| calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
+| calfail_peak (project row) | at most 100 uA | 0.013 uA | fast | `calfail` | extracted core |
+| read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
+| model_match, logic and flow rows | | not built | | | |
 
-The other corners and the threshold, mismatch and calibration-failure rows are run by
-`make check`; what they have not yet met is listed in `signoff/pending`.
+The core's DRC and LVS are clean and its planted layout fault is caught by LVS; the
+planted circuit fault (a program NMOS drawn at one finger's width) is caught by the
+program_current row. The crossings of the corners are in `doc/crossings.rst`, the review
+findings in `doc/design_review.rst`, and the failures met on the way in
+`doc/design_notes.rst`.
 
+The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
+"Timestep too small" (`doc/design_notes.rst`), and takes about 30 minutes a corner, so
+`make check` takes about an hour on 8 cores.
+
+## Blocks
+
+| Block | File | View in the whole circuit |
+|---|---|---|
+| Fuse, reference, cell NMOS pair | `spice/hf_fuse.spice`, `hf_ref.spice`, `hf_cellfet.spice` | schematic |
+| Precharge (hf_pre), program switch (hf_psw) | `spice/hf_pre.spice`, `hf_psw.spice` | schematic: they stay outside the drawn core, in hf_top and hf_colio |
+| Core: replica and column 0 (hf_rsw, hf_pullup, hf_sense twice) | `spice/hf_core.spice`, drawn by `layout/hf_core.tcl` | extracted, with wiring capacitance |
+| Columns 1 to 7 (hf_colio) | `spice/hf_colio.spice` | schematic |
+| Level shifters, word-line slew resistors | `spice/hf_ls.spice`, `hf_slew.spice`, in `hf_rowdrv.spice` | schematic |
+| Read-phase delay and logic | `spice/hf_dly.spice`, `hf_phase.spice` (kit cells) | schematic |
+| Controller | `rtl/hf_ctrl.sv` | Icarus in d_cosim |
+
+![Drawn core: the interleaved pull-up arrays of the replica and column 0 (top), the sense inverters and latches (middle) and the read switches (bottom)](doc/hf_core_layout.png)
+
+The core is 51.7 um by 84.4 um; its extracted wiring adds 436 fF. `signoff run
+signoff/core.toml` runs its DRC, LVS, extraction and the core bench.
 
 ## Getting started
 
-You need ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, Tcl 8.6,
-gnuplot, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+You need ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, Magic,
+Netgen, Tcl 8.6, gnuplot, KLayout's Python module for the picture, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool. `signoff` judges every row of the specification over the corners. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -69,8 +112,11 @@ Build everything from source, run the tests and sign off every configuration in
 | `sim CORNER=...` | The chip testbench at one corner (typ, slow, fast, sf, fs) and its plots |
 | `rtl` | Compiles hf_ctrl for d_cosim into `build/rtl/` |
 | `test` | The measurement and controller tests, ending in `N passed, N failed` |
-| `check` | `schem`, `rtl`, `test`, then `signoff run` on each configuration |
-| `layout`, `pex`, `model`, `thresh-sweep` | Not built yet; they exit non-zero and say so |
+| `layout` | Draws the core with Magic into `build/layout/hf_core.gds` |
+| `pex` | Extracts the drawn core into `build/extracted/hf_core.spice` |
+| `layout-png` | Renders the drawn core into `doc/hf_core_layout.png` with KLayout |
+| `check` | `schem`, `rtl`, `layout`, `test`, then `signoff run` on each configuration |
+| `model`, `thresh-sweep` | Not built yet; they exit non-zero and say so |
 
 ## Folders
 
@@ -80,6 +126,7 @@ Build everything from source, run the tests and sign off every configuration in
 | `rtl/` | The controller hf_ctrl |
 | `tb/` | Testbench decks, command testbenches and the measurement code (`hfmeas.tcl`) |
 | `scripts/` | Generators of the array netlists and chip-level decks, and the plot script |
+| `layout/` | The Magic script that draws the core, and its picture's renderer |
 | `signoff/` | The locked limits, the configuration and the pending list |
 | `tests/` | Tests of the measurements and the controller |
-| `doc/` | Datasheet, design review table and design notes |
+| `doc/` | Datasheet, design review table, design notes, crossings and the layout picture |
