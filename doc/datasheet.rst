@@ -151,11 +151,11 @@ throughout. Least and greatest are over typ, slow, fast, sf and fs.
      - 20 to 63
      - 24 (fast)
      - 33
-     - 50 (slow)
+     - 49 (slow)
      - ``thresh``
    * - Normal-read threshold against the reference
      - within 10%
-     - -6.01% (slow)
+     - -4.54% (sf)
      - -2.26%
      - -1.69% (fs)
      - ``thresh``
@@ -163,7 +163,7 @@ throughout. Least and greatest are over typ, slow, fast, sf and fs.
      - 1.4 to 1.6
      - 1.505 (sf)
      - 1.506
-     - 1.532 (fs)
+     - 1.541 (slow)
      - ``thresh``
    * - Threshold at mid code 32, before calibration
      - none

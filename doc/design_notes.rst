@@ -68,8 +68,8 @@ column and `reltol=1e-4`, had not finished after 30 minutes at typ, so no chip r
 figure. A profile of its first 1.5 us showed three causes. d_cosim makes ngspice cut
 `trtol` from 7 to 1, the 1 ns output step also capped the time step between edges, and
 each Newton iteration loaded about 2,000 PSP devices at 13 to 17 ms. The deck now restores
-`trtol` with `set xtrtol=7`, allows 5 ns steps between edges, and runs at `reltol=1e-3`
-(1e-4 took 2.5 times as long). Each pull-up bit is now one device of 2^k fingers of the
+`trtol` with `set xtrtol=7`, allowed 5 ns steps between edges (now 0.1 ns, below), and
+runs at `reltol=1e-3` (1e-4 took 2.5 times as long). Each pull-up bit is now one device of 2^k fingers of the
 same 0.3 um by 9 um unit, which gives the same current to 1e-5 and the same mismatch,
 since the kit scales mismatch with the total gate area. The schedule was cut from 85 to
 65 cycles. Together these took the first 1.5 us from 467 s to 160 s.
@@ -79,7 +79,8 @@ corners run together on 8 cores with three calfail runs beside them at first (18
 slow). calfail took 1036 to 1044 s at slow, fast and sf, and thresh's calibration run
 494 to 515 s at the same corners, each beside seven other runs. Design review B5 asked for
 10 minutes at slow on one core; that is missed by a factor of three and stands on the
-pending list (chip_slow_time).
+pending list (chip_slow_time). The whole of ``.ci/run`` on a clean clone took 50 min on 8
+cores (2026-12-23), against 30 min.
 
 Read current at the pull-up edges
 ---------------------------------

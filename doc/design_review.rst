@@ -291,8 +291,10 @@ corner.
      - 60 ns of evaluation leaves about 2% of the bitline swing unsettled, which moves
        the latched threshold off the DC one.
      - medium
-     - Accepted: the latched threshold at slow is -6.0% (code 50 latched against 48 by
-       DC), inside the 10% limit; the 5% stretch row is missed at slow.
+     - Accepted: the latched code lies one above the DC one at slow and at sf (49
+       against 48, 33 against 32). With the extracted core in the calibration run the
+       threshold is -4.06% at slow and -4.54% at sf, inside the 10% limit and the 5%
+       stretch; on the schematic core it was -6.0% at slow (code 50).
      - ``thresh`` at slow (normal_err_pct).
    * - V5
      - Word-line edges during programming could push more than 100 uA through an

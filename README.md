@@ -43,10 +43,10 @@ not yet built are listed in `signoff/pending`.
 | core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
 | read_supply | at most 1.2 mA | 0.475 mA | typ | `chip` | extracted core |
 | standby (stretch) | at most 1 uA | 3.93 uA, missed | fast, 125 C | `chip` | extracted core |
-| thresh_normal | -10 to 10% | -6.01% | slow | `thresh` | extracted core in calibration, schematic column in the DC sweep |
-| thresh_normal_5pct (stretch) | -5 to 5% | -6.01%, missed | slow | `thresh` | as above |
-| cal_code | 20 to 63 | 24 (50 at slow) | fast | `thresh` | as above |
-| margin_ratio | 1.4 to 1.6 | 1.532 | fs | `thresh` | as above |
+| thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core in calibration, schematic column in the DC sweep |
+| thresh_normal_5pct (stretch) | -5 to 5% | -4.54%, met | sf | `thresh` | as above |
+| cal_code | 20 to 63 | 24 (49 at slow) | fast | `thresh` | as above |
+| margin_ratio | 1.4 to 1.6 | 1.541 | slow | `thresh` | as above |
 | mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | schematic |
 | thresh_mismatch, 10 fixed-seed samples | at most 15% | 3.67% | typ | `mismatch` | schematic |
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
@@ -67,7 +67,7 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 "Timestep too small" (`doc/design_notes.rst`), and takes about 30 minutes a corner, so
-`make check` takes about an hour on 8 cores.
+`make check` took 50 minutes on 8 cores.
 
 ## Blocks
 
