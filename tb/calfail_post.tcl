@@ -7,9 +7,7 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 # Refuse a run that ngspice cut short or that ran without the controller
-set channel [open [file join $folder run.log] r]
-set failure [hfmeas::log_failure [read $channel]]
-close $channel
+set failure [hfmeas::log_file_failure [file join $folder run.log]]
 if {$failure ne ""} {
     puts stderr "calfail: run.log: $failure"
     exit 1

@@ -29,9 +29,7 @@ proc edge {k} {
 }
 
 # Refuse a run that ngspice cut short or that ran without the controller
-set channel [open [file join $folder run.log] r]
-set failure [hfmeas::log_failure [read $channel]]
-close $channel
+set failure [hfmeas::log_file_failure [file join $folder run.log]]
 if {$failure ne ""} {
     puts stderr "chip: run.log: $failure"
     exit 1

@@ -170,16 +170,13 @@ proc dcthresh::run_in {folder deck log} {
     cd $here
 
     set path [file join $folder $log]
-    if {![file readable $path]} {
-        error "dcthresh: ngspice wrote no log in $folder"
+    set line [hfmeas::log_file_failure $path]
+    if {$line ne ""} {
+        error "dcthresh: $path: $line"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set line [hfmeas::log_failure $text]
-    if {$line ne ""} {
-        error "dcthresh: $path: $line"
-    }
     if {$failed} {
         error "dcthresh: ngspice failed in $folder: $message"
     }

@@ -205,3 +205,14 @@ proc hfmeas::log_failure {text} {
     }
     return ""
 }
+
+# Return the first voiding line of an ngspice log file; a missing log voids the run too
+proc hfmeas::log_file_failure {path} {
+    if {![file readable $path]} {
+        return "no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [hfmeas::log_failure $text]
+}

@@ -126,6 +126,27 @@ check wrdata_refuses_garbled_missing_ragged {
     refuses {hfmeas::read_wrdata [file join $cases no_such_file.txt]}
 }
 
+check log_file_failure_refuses_missing_and_voided_logs {
+    set dir [file join [pwd] build tests log_file]
+    file mkdir $dir
+    if {[hfmeas::log_file_failure [file join $dir absent.log]] eq ""} {
+        error "missing log accepted"
+    }
+    set path [file join $dir run.log]
+    set channel [open $path w]
+    puts $channel "Note: No compatibility mode selected!\ntran simulation(s) aborted"
+    close $channel
+    if {[hfmeas::log_file_failure $path] ne "tran simulation(s) aborted"} {
+        error "voided log accepted"
+    }
+    set channel [open $path w]
+    puts $channel "Warning: redefinition of .subckt hf_core, ignored\nTotal iterations = 12"
+    close $channel
+    if {[hfmeas::log_file_failure $path] ne ""} {
+        error "clean log refused"
+    }
+}
+
 check log_failure_finds_voiding_lines {
     set clean "Warning: redefinition of .subckt sg13g2_buf_1, ignored\nNote: No compatibility mode selected!\nTotal iterations = 5041\n"
     if {[hfmeas::log_failure $clean] ne ""} {
