@@ -4,7 +4,13 @@ CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/hayfuse.sim.chip/spec/chip/$(CORNER)
 
-.PHONY: all schem sim rtl test check layout pex layout-png model thresh-sweep clean
+# Run folders that the datasheet plots are drawn from
+PLOT_CORE ?= build/signoff/core/spec/core/typ
+PLOT_CHIP ?= build/signoff/hayfuse/spec/chip/typ
+PLOT_PROGRAM ?= build/signoff/hayfuse/spec/program/slow
+PLOT_MODEL ?= build/signoff/hayfuse/spec/model
+
+.PHONY: all schem sim rtl test check layout pex layout-png plots model thresh-sweep flow logic clean
 
 all: schem rtl
 
@@ -41,11 +47,30 @@ pex: layout
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/hf_core_png.py build/layout/hf_core.gds doc/hf_core_layout.png
 
-model:
-	@echo "model: the real-number model rtl/hf_model.sv is not built yet; see signoff/pending"; exit 1
+# Draw the datasheet plots into doc/ from earlier runs
+plots:
+	tclsh scripts/plots.tcl -core $(PLOT_CORE) -chip $(PLOT_CHIP) -program $(PLOT_PROGRAM) -model $(PLOT_MODEL) -out doc
 
+# Run the model testbench at one corner; SAVE_TABLE=1 at typ refreshes tests/cases/hf_model_typ.tbl
+model:
+	signoff sim signoff/hayfuse.toml model --corner $(CORNER)
+	@if [ -n "$(SAVE_TABLE)" ]; then \
+	    if [ "$(CORNER)" != typ ]; then echo "model: only the typ table is kept in tests/cases"; exit 1; fi; \
+	    cp build/signoff/hayfuse.sim.model/spec/model/typ/hf_model_typ.tbl tests/cases/hf_model_typ.tbl; \
+	    echo "model: copied the typ table to tests/cases/hf_model_typ.tbl"; \
+	fi
+
+# Run the long record on the model into runs/thresh-sweep (about 12 minutes on one core)
 thresh-sweep:
-	@echo "thresh-sweep: runs on the real-number model, which is not built yet; see signoff/pending"; exit 1
+	tclsh scripts/thresh_sweep.tcl runs/thresh-sweep
+
+# Take hf_ctrl through the stock OpenROAD flow into build/flow/run
+flow:
+	tclsh flow/hf_ctrl.tcl
+
+# Run the logic testbench and the reset test
+logic:
+	signoff sim signoff/hayfuse.toml logic --corner typ
 
 clean:
 	rm -rf build
