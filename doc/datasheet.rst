@@ -1,133 +1,436 @@
 hayfuse datasheet
 =================
 
-hayfuse stores 128 bits of trim (16 rows by 8 columns) in silicided-poly (rsil) eFuses on
-IHP SG13G2 and returns one row as a byte every cycle of a 10 MHz clock. Each cell is a fuse
-from its bitline to a node that an sg13_hv program NMOS (MP) and an sg13_hv read NMOS (MR)
-pull to ground. A read precharges the bitline to ground, raises the read word line, then
-joins the bitline through an hv switch to a 6-bit binary-weighted PMOS pull-up whose code
-was calibrated at power-up. A thin-oxide sense inverter and a negative-level latch decide
-the bit: an intact fuse (about 136 Ohm at typical) reads '0', a programmed fuse (20 kOhm or
-more) reads '1'.
-
-Calibration
------------
-
-When rst_n is released, the controller runs a successive approximation on a replica
-column whose cell holds a 10 kOhm rppd reference in place of its fuse. Six trial reads find
-the lowest code c at which the replica reads '1', so the threshold R_th(c) = K/c - R_s lies
-just under the reference. Every column then reads with code c, and with floor(2c/3) while
-margin is high, which puts the margin threshold 1.5 to 1.6 times higher. ready rises
-within 16 cycles of the release. If no code reads '1' (a shorted reference) or the code is
-below 16 (an open reference), cal_fail rises with ready, and every read is then blocked
-with dout held at zero.
+hayfuse is a 128-bit one-time-programmable trim store for IHP SG13G2. It holds 16 rows
+by 8 columns of silicided-poly (rsil) eFuses and returns one row as a byte every cycle of
+a 10 MHz clock. Each cell is a fuse from its bitline to a node that an sg13_hv program
+NMOS (MP) and an sg13_hv read NMOS (MR) pull to ground. A read joins the bitline through
+an hv switch to a 6-bit binary-weighted PMOS pull-up, and a sense inverter and latch
+decide the bit. An intact fuse (about 136 Ohm at typical, 200 Ohm at most) reads '0' and
+a programmed fuse (20 kOhm or more) reads '1'. At every power-up a replica column, whose
+cell holds a 10 kOhm rppd reference in place of its fuse, calibrates the pull-up code, so
+the read threshold sits just under the reference at every corner. The IP is the analog
+top level hf_top and its controller hf_ctrl (synthesisable SystemVerilog).
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 72
+   :widths: 14 9 9 68
 
    * - Pin
      - Direction
+     - Domain
      - Function
    * - VDD
      - supply
-     - Core supply, 1.08 to 1.32 V
+     -
+     - Core supply of the controller, the read path and the level-shifter inputs
    * - VPP
      - supply
-     - Program supply, 2.97 to 3.63 V, needed for reads too
+     -
+     - Program supply. It also drives the word lines and the read switch, so it must be
+       up for reads too
    * - VSS
      - supply
+     -
      - Ground
    * - clk
      - input
-     - 10 MHz clock, 50% duty
+     - VDD
+     - Clock, 10 MHz, 50% duty. Each read phase is timed from its rising edge
    * - rst_n
      - input
-     - Low holds the IP idle; its release starts calibration
-   * - rd, addr[3:0]
+     - VDD
+     - Asynchronous reset, active low. Its release starts calibration
+   * - rd
      - input
-     - Read request for row addr, sampled at a rising edge where busy is low
+     - VDD
+     - Read request, sampled at a rising edge
+   * - addr[3:0]
+     - input
+     - VDD
+     - Row to read or program
    * - margin
      - input
-     - High makes the read use floor(2c/3) in place of c
-   * - pgm, pcol[2:0]
+     - VDD
+     - High makes the read use the margin code floor(2c/3) in place of c
+   * - pgm
      - input
-     - Program pulse from the bench for fuse (addr, pcol)
+     - VDD
+     - Program request. Its length sets the length of the program pulse
+   * - pcol[2:0]
+     - input
+     - VDD
+     - Column of the fuse to program
    * - dout[7:0]
      - output
-     - Read byte, registered, valid at the second rising edge after the request, for
-       one cycle
+     - VDD
+     - Read byte, bit c from column c. It is zero after reset and while cal_fail is high
    * - ready
      - output
-     - Calibration is done
+     - VDD
+     - Calibration has finished
    * - cal_fail
      - output
-     - Calibration found no usable code, and reads are blocked
+     - VDD
+     - Calibration found no usable code. Reads and programming are blocked
    * - busy
      - output
+     - VDD
      - High from the start of a program sequence until the bitline has recovered
    * - code[5:0]
      - output
-     - Calibrated code
+     - VDD
+     - Calibrated code c
+
+hf_ctrl drives hf_top through the following signals, which stay inside the IP. You only
+need them if you place the two parts yourself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - hf_ctrl
+     - hf_top
+     - Function
+   * - row[15:0]
+     - ROW_C0 to ROW_C15
+     - Selected row, one-hot
+   * - rep
+     - REP_C
+     - Selects the replica cell during calibration
+   * - rden
+     - RDEN_C
+     - Read cycle. hf_top turns the read switch on at the edge that starts a burst of
+       reads and off at T1 of the first cycle that is not a read
+   * - cb[5:0]
+     - CB_C0 to CB_C5
+     - Pull-up code of the cycle, taken by hf_top at T1
+   * - wwl
+     - WWL_C
+     - Program word line of the selected row
+   * - pre_off
+     - PREOFF_C
+     - Turns the precharge off in every column while a fuse is programmed
+   * - psel[7:0]
+     - PSEL_C0 to PSEL_C7
+     - Program switch of the selected column
+   * - q[7:0], q_rep
+     - Q0 to Q7, Q_REP
+     - Latched sense outputs of the eight columns and of the replica
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - VPP, for reads and programming
+     - 2.97
+     - 3.30
+     - 3.63
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency, 50% duty
+     -
+     - 10
+     -
+     - MHz
+   * - Supply ramp, VDD and VPP in either order
+     - 1 us
+     -
+     - 1 ms
+     -
+   * - Intact fuse (rsil)
+     -
+     - 136
+     - 200
+     - Ohm
+   * - Programmed fuse
+     - 20
+     -
+     -
+     - kOhm
+
+The benches run at five corners: typ (tt, 1.20 V, 3.30 V, 27 C), slow (ss, 1.08 V,
+2.97 V, 125 C, wcs passives), fast (ff, 1.32 V, 3.63 V, -40 C, bcs passives), sf (1.08 V,
+3.63 V, -40 C, wcs) and fs (1.32 V, 2.97 V, 125 C, bcs). The unselected-fuse and standby
+figures are also taken at fast and 125 C.
+
+Power-up
+--------
+
+VDD and VPP may come up in either order. Every level shifter holds its output off from
+VPP alone, so no word line, program switch or read switch turns on while VDD is missing.
+You must hold rst_n low until both supplies are in range, because a calibration that runs
+during a ramp picks a wrong code.
+
+::
+
+    VDD      ___/-------------------------------------------
+    VPP      ________/--------------------------------------   (either order)
+    rst_n    __________________/----------------------------   (both supplies in range)
+    ready    _____________________________________/---------   (9th rising edge)
+
+Calibration
+-----------
+
+The release of rst_n passes two synchronising flip-flops (edges R0 and R1). From edge R2
+the controller selects the replica cell and runs a successive approximation on the
+pull-up code, one replica read per cycle. The first trial code is 32. When the replica
+reads '1' the trial bit is cleared, otherwise it is kept, and the next lower bit is set
+for the next trial. After six trials the calibrated code c is one more than the highest
+code that read '0', which is the lowest code at which the replica reads '1'. ready rises
+at R8, the ninth rising edge after the release.
+
+::
+
+                       R0   R1   R2   R3   R4   R5   R6   R7   R8
+    rst_n           _/------------------------------------------------
+    trial code      ==============X32==Xt2==Xt3==Xt4==Xt5==Xt6==X 0===
+    Q_REP           =================Xd1==Xd2==Xd3==Xd4==Xd5==Xd6=====
+    ready           ____________________________________________/-----
+    code[5:0]       ============================================X c===
+
+With K the trip voltage over the current of one pull-up unit and R_s the series
+resistance of the read NMOS and switch, the threshold at code c is R_th(c) = K/c - R_s.
+Calibration therefore puts the normal threshold at or just under the reference, within
+one code step. A read with margin high uses the margin code floor(2c/3), which puts the
+threshold 1.5 to 1.6 times higher, so that a fuse reads '1' with margin high only if
+it is programmed well above the normal threshold.
+
+If every trial reads '0' (a shorted reference) the code saturates at 63, and if the code
+is below 16 (an open reference) it is out of the designed range. In both cases cal_fail
+rises with ready. From then on RDEN and every word line stay off, dout stays at zero, and
+program requests are ignored. Only a new reset clears cal_fail.
+
+The table below gives the calibration at each corner, with the threshold at mid code 32
+for comparison. The spread at code 32 (6.52 to 16.58 kOhm) is what calibration removes.
+All figures are from the ``thresh`` testbench in the run named under "Results". The code
+comes from the controller in d_cosim calibrating the extracted core, and the thresholds
+from a DC sweep of a bench fuse on the schematic column 0 at that code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 14 16 14 12 14
+
+   * - Corner
+     - Code c
+     - Margin code
+     - Reference (kOhm)
+     - Normal threshold (kOhm)
+     - Against the reference
+     - Margin ratio
+     - At code 32 (kOhm)
+   * - typ
+     - 33
+     - 22
+     - 9.998
+     - 9.773
+     - -2.26%
+     - 1.506
+     - 10.08
+   * - slow
+     - 49
+     - 32
+     - 11.216
+     - 10.761
+     - -4.06%
+     - 1.541
+     - 16.58
+   * - fast
+     - 24
+     - 16
+     - 8.918
+     - 8.716
+     - -2.27%
+     - 1.505
+     - 6.52
+   * - sf
+     - 33
+     - 22
+     - 10.892
+     - 10.397
+     - -4.54%
+     - 1.505
+     - 10.72
+   * - fs
+     - 35
+     - 23
+     - 9.182
+     - 9.027
+     - -1.69%
+     - 1.532
+     - 9.89
+
+.. figure:: hf_calibration.png
+
+   The six trial codes on the controller's code bus and the replica's decision (Q_REP),
+   from the chip testbench (``tb/chip.sp``) at typ with the extracted core. The plot is
+   drawn by ``scripts/plots.tcl`` from a copy of the bench deck, stopped at 1.4 us after
+   calibration and run with the code bus and Q_REP written out, because the bench keeps
+   neither (2026-12-23).
 
 Read cycle
 ----------
 
-A read takes one cycle, and no gate that touches a selected cell's bitline switches
-fast while that cell's read NMOS (MR) conducts.
+A read of row addr is requested by holding rd high with addr at a rising edge (edge k)
+where busy is low. The controller selects the row at that edge, and the read takes
+place during the following cycle in this order.
 
-#. At the rising edge the latch holds the last bit and PRE starts to ground the bitline,
-   with an edge of 2 ns or more.
-#. Once PRE has started to turn on, the old read word line falls. Its slew resistor gives
-   it a time constant of about 2.2 ns, so MR is off about 8 ns after the edge at slow.
-#. At T1 (from hf_dly) the pull-up code of the new cycle is latched: c, floor(2c/3) with
-   margin high, or off when the cycle holds no read. RDEN falls here at the end of a burst
-   of reads, and it rises at the edge that starts a burst, so it too switches only while
-   no MR conducts.
-#. At T1 the new read word line also starts to rise, one level-shifter delay later, onto
-   the grounded bitline.
-#. At T2 PRE turns off and the latch becomes transparent. The pull-up is already on, so
-   the bitline of a programmed cell rises and that of an intact cell stays near ground.
-#. At the next rising edge the latch holds after at least 60 ns of evaluation, and the
-   controller registers the byte onto dout.
+#. At edge k the latch holds the last bit and PRE starts to ground the bitline, with an
+   edge of 2 ns or more.
+#. Once PRE has started to turn on, the word line of the last read falls. Its slew
+   resistor gives it a time constant of about 2.2 ns.
+#. At T1 the pull-up takes the code of this cycle: c, floor(2c/3) with margin high, or
+   off when the cycle holds no read. RDEN, which rose at the edge that started the
+   burst, falls here at the end of a burst, so it switches only while no read NMOS
+   conducts.
+#. One level-shifter delay after T1 the word line of addr rises onto the grounded
+   bitline.
+#. At T2 PRE turns off and the latch becomes transparent. The bitline of a programmed
+   fuse rises and that of an intact fuse stays within a few tens of mV of ground.
+#. At edge k+1 the latch holds after at least 60 ns of evaluation, and the controller
+   registers the byte onto dout.
 
-SRST grounds S only while RDEN is off. During reads PRE holds S through the read switch.
-In a burst of reads at one code the pull-up stays on from T1 of the first read to T1 of
-the cycle after the last, so only the word lines and PRE move from cycle to cycle.
+dout therefore changes at edge k+1 and holds until the next read replaces it. Reads can
+be requested at every edge, so a burst returns one byte a cycle. In a burst at one code
+the pull-up stays on from T1 of the first read to T1 of the cycle after the last, and
+only the word lines and PRE move from cycle to cycle. S is grounded by SRST only while
+RDEN is off. During reads PRE holds it through the read switch.
+
+::
+
+                     0      T1       T2      50                       100 ns
+                     |       |        |       |                        |
+    clk             _/------------------------\________________________/----------
+    PRE             _/-----------------\_______________________________/----------
+    RWL, last row   ---\__________________________________________________________
+    RWL[addr]       ___________/-----------------------------------------\________
+    T1              _________/----------------\___________________________________
+    T2              __________________/-------\___________________________________
+    PU_B            =========X= c, or floor(2c/3) with margin high ===============
+    SAEN_B          _/-----------------\_______________________________/----------
+    BL, blown fuse  ____________________/-------------------------------\_________
+    dout            ====================================================X= byte ==
+
+T1 and T2 come from hf_dly, an RC delay of kit resistors and gate capacitors, and fall
+when clk falls. The figures below are from the delay block testbench
+(``tb/blocks/dly.sp``, schematic) at the five corners, four crossings of them and six
+supply variants, and from the level-shifter testbench (``tb/blocks/ls.sp``, schematic),
+as recorded in the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Interval after the rising edge
+     - Min
+     - Max
+     - Budget
+   * - T1
+     - 14.1 ns
+     - 18.0 ns
+     - 12 to 20 ns
+   * - T2
+     - 30.9 ns
+     - 39.0 ns
+     - 30 to 40 ns
+   * - Word line after T1 (level-shifter delay into 1 pF)
+     - 2.1 ns
+     - 5.7 ns
+     -
+   * - Evaluation, T2 to the next rising edge
+     - 61 ns
+     -
+     - 60 ns or more
+
+.. figure:: hf_read_cycle.png
+
+   One cycle of a burst of reads of an intact fuse in column 0, from the core testbench
+   (``tb/core.tcl``) at typ with the extracted core and the code that the replica selects
+   (33). The plot is drawn by ``scripts/plots.tcl`` from a copy of the deck that
+   ``signoff sim`` wrote, run with BL0 and S0 written out, because the bench keeps only
+   the fuse current, dout0, RWL0 and PRE (2026-12-23).
 
 Programming
 -----------
 
-With ready high, cal_fail low and busy low, a rising edge with pgm high starts a program
-sequence for fuse (addr, pcol), and busy rises. RDEN falls and S is held at ground, WWL[addr]
-rises, PRE turns off in every column, and then PSEL_B[pcol] falls so that the program switch
-drives the bitline to VPP. The bench holds pgm high for the pulse. When pgm falls the order
-is reversed: PSEL_B rises, PRE turns on, WWL falls, and PRE holds the bitline for one more
-cycle before busy falls.
+With ready high, cal_fail low and busy low, a rising edge with pgm high (edge P0) starts
+a program sequence for the fuse at (addr, pcol), and busy rises. The controller moves one
+step per rising edge while pgm stays high.
+
+#. P1: WWL[addr] rises.
+#. P2: PRE turns off in every column, so that the seven other bitlines do not drive
+   current back through the intact fuses of the row.
+#. P3: PSEL_B[pcol] falls and the program switch drives the bitline to VPP.
+#. At the first edge where pgm is low (Q0) PSEL_B rises. PRE turns on at Q1 and WWL
+   falls at Q2.
+#. PRE then holds the bitline for one more cycle, and busy falls at Q4. Q5 is the first
+   edge at which a new request is taken.
+
+The pulse lasts from P3 to Q0, so a pulse of n cycles needs pgm high at n + 3 rising
+edges. If pgm falls before P3, the sequence unwinds without a pulse.
+
+::
+
+                      P0   P1   P2   P3   P4   Q0   Q1   Q2   Q3   Q4   Q5
+    pgm             /------------------------\__________________________________
+    busy            ___/--------------------------------------------\___________
+    WWL[addr]       ________/-----------------------------\_____________________
+    PRE             -------------\___________________/--------------------------
+    PSEL_B[pcol]    ------------------\_________/-------------------------------
+    BL[pcol]        __________________/---------\_______________________________
+
+.. figure:: hf_program.png
+
+   A 1 us pulse into cell (15, 7), the farthest from the program supply, from the program
+   testbench (``tb/program.sp``) at slow, schematic, with its estimated wiring of 15 Ohm.
+   The fuse is held intact at 200 Ohm. The plot is drawn by ``scripts/plots.tcl`` from a
+   copy of the deck that ``signoff sim`` wrote, run with the fuse current and the cell's
+   nodes written out, because the bench keeps no waveform (2026-12-23).
 
 Integration rules
 -----------------
 
-* rst_n must stay low until both supplies are in range. VDD and VPP may come up in either
-  order, with ramps from 1 us to 1 ms; no word line or program switch turns on meanwhile.
-* A request (rd or pgm) is taken only at a rising edge where busy is low. A read requested
-  at the edge where pgm falls is ignored; raise rd again at the first edge where busy is
-  low.
+* rst_n must stay low until both supplies are in range.
+* A request (rd or pgm) is taken only at a rising edge where ready is high, cal_fail is
+  low and busy is low. A read requested at the edge where pgm falls is ignored, so raise
+  rd again at the first edge where busy is low.
 * Read requests are ignored while pgm is high.
+* VPP must be present for reads as well as for programming.
 
 Results
 -------
 
-These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff run``).
-In the chip, calfail and calibration runs the core (replica and column 0) is the drawn
-and extracted layout, and every other block its schematic; the other runs are schematic
-throughout. Least and greatest are over typ, slow, fast, sf and fs.
+These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff run`` on
+``signoff/hayfuse.toml`` and ``signoff/core.toml``, 8 cores). In the chip, calfail and
+core runs and in the calibration of ``thresh`` the core (replica and column 0) is the
+drawn and extracted layout, and every other block is its schematic. The other runs are
+schematic throughout. Least and greatest are over typ, slow, fast, sf and fs. A figure
+that a run gives at one corner only is placed in the column that its limit bounds.
+Figures marked "to come" are from parts still being built.
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 14 12 10 12 10 18
 
    * - Figure
      - Limit
@@ -135,87 +438,212 @@ throughout. Least and greatest are over typ, slow, fast, sf and fs.
      - Typical
      - Greatest
      - Run
+     - View
    * - Bits read right, both patterns
      - 256
      - 256
      - 256
      - 256
      - ``chip``
+     - extracted core
    * - Calibration
      - 16 cycles or fewer
      - 9 cycles
      - 9 cycles
      - 9 cycles
      - ``chip``
+     - extracted core
    * - Calibrated code
      - 20 to 63
      - 24 (fast)
      - 33
      - 49 (slow)
      - ``thresh``
+     - extracted core
    * - Normal-read threshold against the reference
-     - within 10%
+     - within 10% (stretch 5%)
      - -4.54% (sf)
      - -2.26%
      - -1.69% (fs)
      - ``thresh``
+     - extracted core in calibration, schematic column in the DC sweep
    * - Margin threshold over normal threshold
      - 1.4 to 1.6
      - 1.505 (sf)
      - 1.506
      - 1.541 (slow)
      - ``thresh``
+     - as above
    * - Threshold at mid code 32, before calibration
      - none
      - 6.52 kOhm (fast)
      - 10.08 kOhm
      - 16.58 kOhm (slow)
      - ``thresh``
+     - schematic
    * - Peak read current, intact fuse
      - 100 uA
      - 42.6 uA (slow)
      - 49.4 uA
      - 64.1 uA (fast)
      - ``chip``
+     - extracted core
+   * - Peak read current, core alone at the replica's code
+     - 100 uA
+     - 37.4 uA (slow)
+     - 49.2 uA
+     - 63.7 uA (fast)
+     - ``core``
+     - extracted core
    * - Read supply current
      - 1.2 mA at typical
      - 0.386 mA (slow)
      - 0.475 mA
      - 0.586 mA (fast)
      - ``chip``
-   * - Standby current (stretch: 1 uA at fast and 125 C)
-     - 1 uA
+     - extracted core
+   * - Standby current
+     - stretch, 1 uA at fast and 125 C
      - 0.009 uA (sf)
      - 0.026 uA
      - 3.93 uA (fast, 125 C), missed
      - ``chip``
+     - extracted core
+   * - Largest voltage on a thin-oxide device
+     - 1.45 V
+     - 1.080 V (slow)
+     - 1.200 V
+     - 1.320 V (fast)
+     - ``chip``
+     - extracted core
+   * - Programmed row read right with margin low and high, at the first permitted edge
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``chip``
+     - extracted core
    * - Program current, 200 Ohm fuse
      - 10 mA or more at slow
-     -
-     -
      - 10.72 mA (slow)
+     -
+     -
      - ``program``
+     - schematic
    * - Unselected fuse current while programming
      - under 1 uA at fast and 125 C
      -
      -
      - 0.0095 uA
      - ``program``
+     - schematic
    * - Fuse current during power-up
      - under 1 uA
      - 0.044 uA (slow)
      - 0.075 uA
      - 0.095 uA (fast)
      - ``powerup``
+     - schematic
    * - Peak read current after a VDD step (calibrated at 1.08 V, read at 1.32 V)
      - 100 uA
      - 57.5 uA (slow)
      - 64.3 uA
      - 71.5 uA (fast)
      - ``vddstep``
+     - schematic
+   * - cal_fail raised, reference shorted and open
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``calfail``
+     - extracted core
+   * - Fuse current with reads requested after a failed calibration
+     - 100 uA
+     - 0.006 uA (slow)
+     - 0.010 uA
+     - 0.013 uA (fast)
+     - ``calfail``
+     - extracted core
    * - Worst column threshold, 10 mismatch samples at typical
      - 15%
      - 2.61%
      -
      - 3.67%
      - ``mismatch``
+     - schematic
+   * - Model's calibrated threshold against the transistors'
+     - 5%
+     - to come
+     - to come
+     - to come
+     - ``model``
+     - model and transistors
+   * - Model's calibrated code minus the transistors'
+     - 1 code
+     - to come
+     - to come
+     - to come
+     - ``model``
+     - model and transistors
+   * - Model's threshold at code 32 against the transistors'
+     - 5%
+     - to come
+     - to come
+     - to come
+     - ``model``
+     - model and transistors
+   * - Failures in the controller testbench around the model
+     - 0
+     - to come
+     - to come
+     - to come
+     - ``logic``
+     - RTL and model in Icarus
+   * - Checks made by the controller testbench
+     - 1 or more
+     - to come
+     - to come
+     - to come
+     - ``logic``
+     - RTL and model in Icarus
+   * - Unknown output bits after reset
+     - 0
+     - to come
+     - to come
+     - to come
+     - ``logic``
+     - RTL in Icarus
+   * - Routing violations of the controller
+     - 0
+     - to come
+     - to come
+     - to come
+     - ``flow``
+     - routed controller
+   * - Worst slack at slow, 5% derate
+     - 0 ns or more
+     - to come
+     - to come
+     - to come
+     - ``flow``
+     - routed controller
+   * - Worst slack at fast, 5% derate
+     - 0 ns or more
+     - to come
+     - to come
+     - to come
+     - ``flow``
+     - routed controller
+
+Layout
+------
+
+Only the core is drawn so far: the read switches, pull-up arrays, sense inverters and
+latches of the replica and column 0, with the two pull-up arrays interleaved in common
+centroid. It measures 51.7 um by 84.4 um. The fuse array, the level shifters, the
+precharge and program switches, the read-phase logic and columns 1 to 7 are schematics.
+
+.. figure:: hf_core_layout.png
+
+   The drawn core (``make layout-png``).

@@ -82,6 +82,22 @@ slow). calfail took 1036 to 1044 s at slow, fast and sf, and thresh's calibratio
 pending list (chip_slow_time). The whole of ``.ci/run`` on a clean clone took 50 min on 8
 cores (2026-12-23), against 30 min.
 
+A third attempt kept the short steps only where the circuit switches. Pairs of 1 pF
+capacitors outside the IP, driven in quadrature by behavioural sources inside the active
+windows of each cycle (the rising edge, T1, T2 and the falling edge, 41 ns of 100), held
+the truncation-error step near 0.15 ns there and near 0.06 ns where the controller's
+outputs switch, and left it free up to 5 ns in between. On copies of the sign-off chip
+deck, slow ran through in 792 s, fast at 125 C in 725 s and sf in 863 s, each beside
+seven other runs, against about 1890 s with the cap. Typ, fast and fs stopped with
+"Timestep too small": at a falling edge, 7 ns and 15 ns after one, and where the
+controller's outputs switch. With the windows at 0.1 ns and the step capped at 0.5 ns in
+between, fs stopped again, 2.5 ns before a falling edge, after 581 s. The first matrix
+reported singular was twice the internal node of hf_dly's rhigh bias resistor, whose two
+ends both sit at VDD while the clock is low; in the other runs it was a level-shifter
+node. A failure can therefore fall anywhere the circuit moves, not only on the edges, and
+the benches keep the 0.1 ns cap everywhere. The chip bench's time stays on the pending
+list with these three attempts.
+
 Read current at the pull-up edges
 ---------------------------------
 

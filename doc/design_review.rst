@@ -5,8 +5,8 @@ This table keeps every case that the reviews of the plan found, with its severit
 fix that went into the design (or the reason for none) and the test or run that covers
 it. Severity is high where a limit of the specification or a fuse is at stake, medium
 where a figure loses its margin, and low where only a record or a test is affected.
-Where the covering run is not built yet, the case stands on the pending list
-(``signoff/pending``) and is marked open here.
+A case whose figure is still missed stands on the pending list (``signoff/pending``)
+and is marked open here.
 
 First review of the plan
 ------------------------
@@ -37,8 +37,10 @@ First review of the plan
      - A model that takes its code from DC tables misses the latched decision by a code
        step.
      - medium
-     - The model is to carry the bitline settling from block simulations.
-     - Open: the model is not built (pending ``model``).
+     - The model carries the bitline's settling, fitted from block simulations, and
+       takes the replica's decision at the latch edge. At slow and sf the latched code is
+       one above the DC code, and the model's code follows it.
+     - ``model`` at every corner (row model_match, project row code_diff).
    * - O4
      - The bitline is near 1.3 pF, so 40 ns of evaluation leaves the latched decision
        off the DC one, and a precharge sized for 0.7 pF leaves 59 mV.
@@ -76,8 +78,11 @@ First review of the plan
      - The model's agreement on the calibrated threshold cannot fail, whatever its table
        holds.
      - medium
-     - Rows on the model's code (within one) and on its threshold at code 32.
-     - Open: the model and its planted fault are not built.
+     - Project rows code_diff (the model's code within one of the transistors') and
+       mid_err_pct (its threshold at code 32 within 5%).
+     - ``model`` at every corner; the planted fault ``tests/faults/pullup_unit_width.patch``
+       (the schematic's pull-up unit at 0.30 um, the drawn core at 0.33 um) moves the
+       model's table and fails code_diff.
    * - L5
      - After a program pulse the bitline sits near VPP and S could see 2.6 V. The margin
        pin was never exercised through the controller.

@@ -100,8 +100,8 @@ proc merge {changes} {
 }
 
 # Levels of the whole circuit, with the array variant of each bench
-set levels {spice/hf_top.spice spice/hf_phase.spice spice/hf_rowdrv.spice spice/hf_core.spice
-            spice/hf_colio.spice}
+# hf_core comes from the netlist that runs the bench (the extracted core in sign-off)
+set levels {spice/hf_top.spice spice/hf_phase.spice spice/hf_rowdrv.spice spice/hf_colio.spice}
 set bench_levels [concat $levels tb/hf_array_bench.spice tb/hf_benchfuse.spice tb/hf_ctrl_cosim.spice]
 set calibration_levels [concat $levels tb/hf_array_cal.spice tb/hf_ctrl_cosim.spice]
 
@@ -271,9 +271,10 @@ lappend lines "vfuse_pa fuse_pa 0 pwl(0 0 ${switch_time}n 0 [expr {$switch_time 
 lappend lines "vfuse_pb fuse_pb 0 pwl(0 1 ${switch_time}n 1 [expr {$switch_time + 20}]n 0)"
 lappend lines "vfuse_px fuse_px 0 pwl(0 0 ${pgm_stop}n 0 [expr {$pgm_stop + 10}]n 1)"
 lappend lines "vref_short ref_short 0 0" "vref_open ref_open 0 0" ""
-set vectors {v(clk) v(rst_n) v(rd) v(ready) v(cal_fail) v(busy) qdd qpp}
+set vectors {v(clk) v(rst_n) v(rd) v(ready) v(cal_fail) v(busy) v(q_rep) qdd qpp}
 for {set c 0} {$c < 8} {incr c} { lappend vectors v(dout$c) }
 for {set k 0} {$k < 6} {incr k} { lappend vectors v(code$k) }
+for {set k 0} {$k < 6} {incr k} { lappend vectors v(cb$k) }
 set lines [concat $lines [control_block $stop chip $vectors]]
 
 set channel [open [file join $root tb chip.sp] w]

@@ -281,7 +281,7 @@ tran 0.1n ${stop}n 0 0.5n
 let ifuse = i(vam0)
 set wr_singlescale
 set wr_vecnames
-wrdata [file join $folder tran fuse.dat] ifuse v(dout0) v(rwl0) v(pre)
+wrdata [file join $folder tran fuse.dat] ifuse v(dout0) v(rwl0) v(pre) v(clk) v(bl0) v(s0)
 .endc
 .end
 "

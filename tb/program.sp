@@ -95,7 +95,7 @@ xpsw7 vppf psel_b7 bl7 hf_psw
 + i(v.xarr.xf14_4.vam) i(v.xarr.xf14_5.vam) i(v.xarr.xf14_6.vam) i(v.xarr.xf14_7.vam)
 + i(v.xarr.xf15_0.vam) i(v.xarr.xf15_1.vam) i(v.xarr.xf15_2.vam) i(v.xarr.xf15_3.vam)
 + i(v.xarr.xf15_4.vam) i(v.xarr.xf15_5.vam) i(v.xarr.xf15_6.vam) i(v.xarr.xf15_7.vam)
-+ v(bl7) v(psel_b7) v(wwl15)
++ v(bl7) v(psel_b7) v(wwl15) v(xarr.fn15_7) v(xarr.bl7_15)
 
 .control
 set num_threads=1
@@ -131,5 +131,11 @@ end
 echo "fuse_ma = $&fuse_ma"
 echo "unsel_ua = $&unsel_ua"
 echo "unsel_edge_pc = $&unsel_edge_pc"
+
+* waveforms of the pulse for the datasheet plot
+let ifuse = i(v.xarr.xf15_7.vam)
+set wr_singlescale
+set wr_vecnames
+wrdata program.dat ifuse v(bl7) v(xarr.bl7_15) v(xarr.fn15_7) v(wwl15) v(psel_b7)
 .endc
 .end

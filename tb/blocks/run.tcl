@@ -90,6 +90,11 @@ foreach corner [lrange $argv 1 end] {
     foreach leaf $leaves {
         lappend cells ".include [file join $root spice $leaf.spice]"
     }
+    if {[file readable $extracted]} {
+        lappend cells ".include $extracted"
+    } else {
+        lappend cells ".include [file join $root spice hf_core.spice]"
+    }
     if {[string first sg13g2_stdcell.spice [join $body]] < 0} {
         lappend cells ".include sg13g2_stdcell.spice"
     }
@@ -97,12 +102,7 @@ foreach corner [lrange $argv 1 end] {
     puts "== $name at $corner ($folder)"
     set here [pwd]
     if {$command} {
-        # Hand a command bench its settings, and the extracted core where there is one
-        if {[file readable $extracted]} {
-            lappend cells ".include $extracted"
-        } else {
-            lappend cells ".include [file join $root spice hf_core.spice]"
-        }
+        # Hand a command bench its settings
         set channel [open [file join $folder header.spice] w]
         puts $channel [join $header "\n"]
         close $channel
