@@ -3,6 +3,7 @@
 
 set root [pwd]
 source [file join $root tb hfmeas.tcl]
+source [file join $root tb hfdeck.tcl]
 
 # Read one sign-off setting from the environment
 proc setting {name} {
@@ -217,29 +218,11 @@ for {set bit 0} {$bit < 6} {incr bit} {
 append deck "vlow low 0 0\n"
 
 # Read-phase logic and delay taps as in hf_top, with the other rows and columns tied low
-append deck "\n* read phases\nxphase clk t1 t2 rden_c low low low row_c0"
+set nets [hfdeck::tie [concat {rep_c wwl_c preoff_c} [hfdeck::group row_c 1 15] [hfdeck::group psel_c 0 7]] low]
 for {set r 1} {$r < 16} {incr r} {
-    append deck " low"
+    dict set nets rwl_in$r rwl_in_unused$r
 }
-for {set c 0} {$c < 8} {incr c} {
-    append deck " low"
-}
-for {set bit 0} {$bit < 6} {incr bit} {
-    append deck " cb_c$bit"
-}
-append deck " dly_in pre srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5"
-for {set r 0} {$r < 16} {incr r} {
-    append deck " wwl_in$r"
-}
-append deck " rwl_in0"
-for {set r 1} {$r < 16} {incr r} {
-    append deck " rwl_in_unused$r"
-}
-append deck " rwlrep_in rden_in"
-for {set c 0} {$c < 8} {incr c} {
-    append deck " psel_in$c"
-}
-append deck " vdd 0 hf_phase\nxdly dly_in t1 t2 vdd 0 hf_dly\n"
+append deck "\n* read phases\n" [hfdeck::phase $nets]
 
 append deck "
 * word-line and read-switch drivers

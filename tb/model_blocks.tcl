@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] model_lib.tcl]
 source [file join [file dirname [info script]] dcthresh.tcl]
+source [file join [file dirname [info script]] hfdeck.tcl]
 
 namespace eval modelblocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -227,25 +228,9 @@ cclk clk 0 5f
 vhigh high 0 $vdd
 vlow low 0 0
 "
-    append deck "xphase clk t1 t2 high high low low"
-    for {set r 0} {$r < 16} {incr r} {
-        append deck [expr {$r == 0 ? " high" : " low"}]
-    }
-    for {set c 0} {$c < 8} {incr c} {
-        append deck " low"
-    }
-    append deck " high high high high high high dly_in pre srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5"
-    for {set r 0} {$r < 16} {incr r} {
-        append deck " wwl_in$r"
-    }
-    for {set r 0} {$r < 16} {incr r} {
-        append deck " rwl_in$r"
-    }
-    append deck " rwlrep_in rden_in"
-    for {set c 0} {$c < 8} {incr c} {
-        append deck " psel_in$c"
-    }
-    append deck " vdd 0 hf_phase\nxdly dly_in t1 t2 vdd 0 hf_dly\n"
+    set nets [hfdeck::tie [concat {wwl_c preoff_c} [hfdeck::group row_c 1 15] [hfdeck::group psel_c 0 7]] low]
+    set nets [dict merge $nets [hfdeck::tie [concat {rden_c rep_c row_c0} [hfdeck::group cb_c 0 5]] high]]
+    append deck [hfdeck::phase $nets]
     append deck "\n* PRE drives the gates of nine precharge devices\n"
     for {set c 0} {$c < 9} {incr c} {
         append deck "xpre$c 0 pre 0 hf_pre\n"

@@ -56,28 +56,7 @@ proc modeltrials::deck {code folder} {
     append text "vlow low 0 0\n"
 
     append text "\n* read phases and delay taps as in hf_top, no data row and no program select\n"
-    append text "xphase clk t1 t2 rden_c rep_c low low"
-    for {set r 0} {$r < 16} {incr r} {
-        append text " low"
-    }
-    for {set c 0} {$c < 8} {incr c} {
-        append text " low"
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append text " cb_c$bit"
-    }
-    append text " dly_in pre srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5"
-    for {set r 0} {$r < 16} {incr r} {
-        append text " wwl_in$r"
-    }
-    for {set r 0} {$r < 16} {incr r} {
-        append text " rwl_in$r"
-    }
-    append text " rwlrep_in rden_in"
-    for {set c 0} {$c < 8} {incr c} {
-        append text " psel_in$c"
-    }
-    append text " vdd 0 hf_phase\nxdly dly_in t1 t2 vdd 0 hf_dly\n"
+    append text [hfdeck::phase [hfdeck::tie [concat {wwl_c preoff_c} [hfdeck::group row_c 0 15] [hfdeck::group psel_c 0 7]] low]]
 
     append text "
 * replica word line and read switch drivers

@@ -57,17 +57,29 @@ not yet built are listed in `signoff/pending`.
 | calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
 | calfail_peak (project row) | at most 100 uA | 0.013 uA | fast | `calfail` | extracted core |
 | read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
-| model_match, logic and flow rows | | not built | | | |
+| model_match: model's calibrated threshold against the transistors' | at most 5% | MODEL_ERR | MODEL_ERR_AT | `model` | model; transistors: extracted core's replica, schematic column |
+| code_diff (project row) | within 1 code | CODE_DIFF | all five | `model` | as above |
+| mid_err_pct (project row): threshold at code 32 | within 5% | MID_ERR | MID_ERR_AT | `model` | model; schematic column |
+| logic_bench | 0 failures | LOGIC_FAIL | typ | `logic` | RTL and model in Icarus |
+| logic_checks | at least 1 | LOGIC_CHECKS | typ | `logic` | RTL and model in Icarus |
+| reset_unknowns | 0 bits | RESET_UNK | typ | `logic` | RTL in Icarus |
+| flow_violations | 0 | FLOW_VIOL | typ | `flow` | routed controller |
+| flow_slack_slow, 5% derate | at least 0 ns | SLACK_SLOW | slow Liberty | `flow` | routed controller |
+| flow_slack_fast, 5% derate | at least 0 ns | SLACK_FAST | fast Liberty | `flow` | routed controller |
 
-The core's DRC and LVS are clean and its planted layout fault is caught by LVS; the
-planted circuit fault (a program NMOS drawn at one finger's width) is caught by the
-program_current row. The crossings of the corners are in `doc/crossings.rst`, the review
+The core's DRC and LVS are clean. Four planted faults, each a patch in `tests/faults/`
+that signoff applies to a copy, are caught: a program NMOS drawn at one finger's width
+(row program_current), the pull-up unit of the schematic left at 0.30 um while the drawn
+core has 0.33 um (row code_diff, through the model's table), a missing via on the core's
+RDEN (LVS of `signoff/core.toml`), and the controller's margin code rounded up (row
+logic_bench). The crossings of the corners are in `doc/crossings.rst`, the review
 findings in `doc/design_review.rst`, and the failures met on the way in
 `doc/design_notes.rst`.
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 "Timestep too small" (`doc/design_notes.rst`), and takes about 30 minutes a corner, so
-`make check` took 50 minutes on 8 cores.
+`make check` takes about CI_MIN minutes on 8 cores. That misses the 10 minutes a corner and
+30 minutes for the whole check that the design review set, and stands on the pending list.
 
 ## Blocks
 
@@ -79,7 +91,8 @@ The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 | Columns 1 to 7 (hf_colio) | `spice/hf_colio.spice` | schematic |
 | Level shifters, word-line slew resistors | `spice/hf_ls.spice`, `hf_slew.spice`, in `hf_rowdrv.spice` | schematic |
 | Read-phase delay and logic | `spice/hf_dly.spice`, `hf_phase.spice` (kit cells) | schematic |
-| Controller | `rtl/hf_ctrl.sv` | Icarus in d_cosim |
+| Controller | `rtl/hf_ctrl.sv` | Icarus in d_cosim; routed by the stock OpenROAD flow (`flow/hf_ctrl.tcl`) |
+| Real-number model of the analog part | `rtl/hf_model.sv` | parameters from block simulations at each corner (`tb/model.tcl`) |
 
 ![Drawn core: the interleaved pull-up arrays of the replica and column 0 (top), the sense inverters and latches (middle) and the read switches (bottom)](doc/hf_core_layout.png)
 
@@ -89,7 +102,7 @@ signoff/core.toml` runs its DRC, LVS, extraction and the core bench.
 ## Getting started
 
 You need ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, Magic,
-Netgen, Tcl 8.6, gnuplot, KLayout's Python module for the picture, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+Netgen, OpenROAD with the stock flow under `$FLOW_HOME`, Tcl 8.6, gnuplot, KLayout's Python module for the picture, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool. `signoff` judges every row of the specification over the corners. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -116,17 +129,22 @@ Build everything from source, run the tests and sign off every configuration in
 | `pex` | Extracts the drawn core into `build/extracted/hf_core.spice` |
 | `layout-png` | Renders the drawn core into `doc/hf_core_layout.png` with KLayout |
 | `check` | `schem`, `rtl`, `layout`, `test`, then `signoff run` on each configuration |
-| `model`, `thresh-sweep` | Not built yet; they exit non-zero and say so |
+| `model CORNER=...` | Builds the model's table from block simulations at one corner and compares the model with the transistors; `SAVE_TABLE=1` at typ refreshes `tests/cases/hf_model_typ.tbl` |
+| `thresh-sweep` | The long record on the model into `runs/thresh-sweep/`: threshold against code at the five corners, the reference's spread and 1,000 mismatch samples (CSV and PNG, failures listed) |
+| `logic` | The controller's self-checking testbench around the model, and the reset test |
+| `flow` | The controller through the stock OpenROAD flow into `build/flow/run` (the flow's own `make lvs` is not run, because it fails with this kit as installed) |
+| `plots` | The datasheet's plots in `doc/`, from the run folders of a `make check` |
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a file: the leaf blocks and the levels above them |
-| `rtl/` | The controller hf_ctrl |
+| `rtl/` | The controller hf_ctrl and the real-number model hf_model |
+| `flow/` | The controller's stock-flow script, its configuration and constraints |
 | `tb/` | Testbench decks, command testbenches and the measurement code (`hfmeas.tcl`) |
 | `scripts/` | Generators of the array netlists and chip-level decks, and the plot script |
 | `layout/` | The Magic script that draws the core, and its picture's renderer |
 | `signoff/` | The locked limits, the configuration and the pending list |
-| `tests/` | Tests of the measurements and the controller |
+| `tests/` | Tests of the measurements, the model and the controller; planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `doc/` | Datasheet, design review table, design notes, crossings and the layout picture |
