@@ -22,7 +22,7 @@ schem:
 	tclsh scripts/gen_benches.tcl
 
 # Run the chip testbench at one corner and plot it
-sim: schem rtl
+sim: schem rtl layout
 	signoff sim signoff/hayfuse.toml chip --corner $(CORNER)
 	tclsh scripts/plot_chip.tcl $(SIM_DIR) runs/sim-$(CORNER)
 
@@ -52,7 +52,7 @@ plots:
 	tclsh scripts/plots.tcl -core $(PLOT_CORE) -chip $(PLOT_CHIP) -program $(PLOT_PROGRAM) -model $(PLOT_MODEL) -out doc
 
 # Run the model testbench at one corner; SAVE_TABLE=1 at typ refreshes tests/cases/hf_model_typ.tbl
-model:
+model: layout
 	signoff sim signoff/hayfuse.toml model --corner $(CORNER)
 	@if [ -n "$(SAVE_TABLE)" ]; then \
 	    if [ "$(CORNER)" != typ ]; then echo "model: only the typ table is kept in tests/cases"; exit 1; fi; \
@@ -61,7 +61,7 @@ model:
 	fi
 
 # Run the long record on the model into runs/thresh-sweep (about 12 minutes on one core)
-thresh-sweep:
+thresh-sweep: layout
 	tclsh scripts/thresh_sweep.tcl runs/thresh-sweep
 
 # Take hf_ctrl through the stock OpenROAD flow into build/flow/run

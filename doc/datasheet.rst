@@ -283,10 +283,14 @@ from a DC sweep of a bench fuse on the schematic column 0 at that code.
 .. figure:: hf_calibration.png
 
    The six trial codes on the controller's code bus and the replica's decision (Q_REP),
-   from the chip testbench (``tb/chip.sp``) at typ with the extracted core. The plot is
-   drawn by ``scripts/plots.tcl`` from a copy of the bench deck, stopped at 1.4 us after
-   calibration and run with the code bus and Q_REP written out, because the bench keeps
-   neither (2026-12-23).
+   from the chip testbench (``tb/chip.sp``) at typ with the extracted core, in the
+   clean-clone ``make check`` of 2026-12-23 (``make plots``).
+
+.. figure:: hf_threshold_code.png
+
+   Normal-read threshold against code at the five corners, from the real-number model's
+   tables that the model testbench (``tb/model.tcl``) made from block simulations in the
+   same run, with the reference's own value at each corner.
 
 Read cycle
 ----------
@@ -366,9 +370,7 @@ as recorded in the design review.
 
    One cycle of a burst of reads of an intact fuse in column 0, from the core testbench
    (``tb/core.tcl``) at typ with the extracted core and the code that the replica selects
-   (33). The plot is drawn by ``scripts/plots.tcl`` from a copy of the deck that
-   ``signoff sim`` wrote, run with BL0 and S0 written out, because the bench keeps only
-   the fuse current, dout0, RWL0 and PRE (2026-12-23).
+   (33), in the clean-clone ``make check`` of 2026-12-23 (``make plots``).
 
 Programming
 -----------
@@ -403,9 +405,8 @@ edges. If pgm falls before P3, the sequence unwinds without a pulse.
 
    A 1 us pulse into cell (15, 7), the farthest from the program supply, from the program
    testbench (``tb/program.sp``) at slow, schematic, with its estimated wiring of 15 Ohm.
-   The fuse is held intact at 200 Ohm. The plot is drawn by ``scripts/plots.tcl`` from a
-   copy of the deck that ``signoff sim`` wrote, run with the fuse current and the cell's
-   nodes written out, because the bench keeps no waveform (2026-12-23).
+   The fuse is held intact at 200 Ohm. From the clean-clone ``make check`` of 2026-12-23
+   (``make plots``).
 
 Integration rules
 -----------------
@@ -425,8 +426,10 @@ These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff
 core runs and in the calibration of ``thresh`` the core (replica and column 0) is the
 drawn and extracted layout, and every other block is its schematic. The other runs are
 schematic throughout. Least and greatest are over typ, slow, fast, sf and fs. A figure
-that a run gives at one corner only is placed in the column that its limit bounds.
-Figures marked "to come" are from parts still being built.
+that a run gives at one corner only is placed in the column that its limit bounds. The
+table that ``signoff`` writes (``spec/table.md``) calls every row "on the schematic";
+the netlist of each chip, calfail, thresh and model run holds the extracted hf_core and
+no other definition of it, so the views below are taken from the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -574,65 +577,65 @@ Figures marked "to come" are from parts still being built.
      - schematic
    * - Model's calibrated threshold against the transistors'
      - 5%
-     - to come
-     - to come
-     - to come
+     - 0.004% (slow, fs)
+     - 0.01%
+     - 0.01% (typ, fast, sf)
      - ``model``
-     - model and transistors
+     - model; extracted core's replica and schematic column
    * - Model's calibrated code minus the transistors'
      - 1 code
-     - to come
-     - to come
-     - to come
+     - 0
+     - 0
+     - 0
      - ``model``
-     - model and transistors
+     - model; extracted core's replica and schematic column
    * - Model's threshold at code 32 against the transistors'
      - 5%
-     - to come
-     - to come
-     - to come
+     - 0.003% (slow)
+     - 0.01%
+     - 0.01% (typ, fast, sf)
      - ``model``
-     - model and transistors
+     - model; schematic column
    * - Failures in the controller testbench around the model
      - 0
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      - ``logic``
      - RTL and model in Icarus
    * - Checks made by the controller testbench
      - 1 or more
-     - to come
-     - to come
-     - to come
+     -
+     - 198
+     -
      - ``logic``
      - RTL and model in Icarus
    * - Unknown output bits after reset
      - 0
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      - ``logic``
      - RTL in Icarus
    * - Routing violations of the controller
      - 0
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      - ``flow``
      - routed controller
    * - Worst slack at slow, 5% derate
      - 0 ns or more
-     - to come
-     - to come
-     - to come
+     - 0.577 ns
+     -
+     -
      - ``flow``
      - routed controller
    * - Worst slack at fast, 5% derate
      - 0 ns or more
-     - to come
-     - to come
-     - to come
+     - 0.175 ns
+     -
+     -
      - ``flow``
      - routed controller
 

@@ -96,7 +96,9 @@ reported singular was twice the internal node of hf_dly's rhigh bias resistor, w
 ends both sit at VDD while the clock is low; in the other runs it was a level-shifter
 node. A failure can therefore fall anywhere the circuit moves, not only on the edges, and
 the benches keep the 0.1 ns cap everywhere. The chip bench's time stays on the pending
-list with these three attempts.
+list with these three attempts. With the model, logic and flow benches added, ``.ci/run``
+on a clean clone took 45 min on 8 cores (2026-12-23), of which the specification rows
+took 41 min and the four planted faults 4 min.
 
 Read current at the pull-up edges
 ---------------------------------
@@ -235,3 +237,20 @@ The layout script met these failures on its way to a clean DRC and LVS.
 * Procedures named ``snap`` and ``port`` replaced Magic's own commands of those names.
 * Magic's ``plot pnm`` draws nothing in batch mode, so the picture is rendered with
   KLayout.
+
+Model and logic
+---------------
+
+The logic testbench counted five program-order errors on a correct pulse. The model
+counted each new hazard with ``$countones`` of an expression (the hazards less those
+already seen), which Icarus 13 miscounts even when both vectors are zero. The model now
+assigns the onsets to a named vector first and counts that, and the testbench gives no
+failure in 198 checks.
+
+signoff fails a negative figure that meets a lone maximum only by its sign, so the model
+testbench prints err_pct as the magnitude of the model's error and err_signed_pct beside
+it.
+
+At 40% utilisation the stock flow's detailed router needed 19 iterations and 141 s to
+clear one violation on the controller. At 50% it converges in three, and the flow takes
+about 2 minutes.

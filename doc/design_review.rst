@@ -118,9 +118,10 @@ First review of the plan
      - medium
      - One power-up with a 100 ns ramp, the inverse pattern by switching the bench
        fuses, and no planted fault aimed at a chip row.
-     - ``chip`` at slow on one core. Still open: with the 0.1 ns step cap of R3 the chip
-       bench takes about 30 min at slow (listed in ``signoff/pending`` as
-       chip_slow_time).
+     - ``chip`` at slow on one core. Still open after three recorded attempts: with the
+       0.1 ns step cap of R3 the chip bench takes about 30 min at slow, and short steps
+       only in the active windows of each cycle stopped at some corners (listed in
+       ``signoff/pending`` as chip_slow_time).
 
 Second review of the plan
 -------------------------
@@ -248,7 +249,9 @@ stood in for the core.
      - medium
      - Not met. The 0.1 ns step cap that R3 needs makes the chip bench take about
        30 min a corner (1853 to 1889 s, five corners together on 8 cores), so CI takes
-       more than 30 min. Listed as chip_slow_time in ``signoff/pending``; the times are
+       45 min on a clean clone with the model, logic and flow benches in it (2026-12-23).
+       Short steps only in the active windows took the chip bench at slow to 792 s but
+       stopped four of six corners. Listed as chip_slow_time in ``signoff/pending``; the times are
        in ``doc/design_notes.rst``, section "Simulation time".
      - ``.ci/run`` on a clean clone.
 

@@ -73,3 +73,6 @@ foreach {first last} $windows {
 
 puts "cal_fail = $raised"
 puts "read_peak_ua = [format %.3f [expr {$peak * 1e6}]]"
+
+# Name the core that ran: 1 for the extracted layout, 0 for the schematic
+puts "core_extracted = [expr {[hfmeas::core_view [file join $folder cells.spice]] eq "extracted"}]"

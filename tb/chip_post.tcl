@@ -155,3 +155,6 @@ puts "standby_ua = [format %.4f [expr {$standby * 1e6}]]"
 puts "thin_max_v = [format %.4f $thin]"
 puts "margin_ok = $margin_ok"
 puts "chip_code = $code"
+
+# Name the core that ran: 1 for the extracted layout, 0 for the schematic
+puts "core_extracted = [expr {[hfmeas::core_view [file join $folder cells.spice]] eq "extracted"}]"

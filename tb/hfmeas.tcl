@@ -216,3 +216,43 @@ proc hfmeas::log_file_failure {path} {
     close $channel
     return [hfmeas::log_failure $text]
 }
+
+# Return which hf_core a run's netlist holds, extracted or schematic
+# The extracted core names its devices X0, X1 and so on, where the schematic has named instances.
+proc hfmeas::core_view {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set definitions 0
+    set inside 0
+    set numbered 0
+    set named 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "hf_core"} {
+            incr definitions
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^x} [lindex $words 0]]} {
+            if {[regexp {^x[0-9]+$} [lindex $words 0]]} {
+                incr numbered
+            } else {
+                incr named
+            }
+        }
+    }
+    if {$definitions != 1} {
+        error "$path defines hf_core $definitions times"
+    }
+    if {$numbered > 0 && $named == 0} {
+        return extracted
+    }
+    if {$named > 0 && $numbered == 0} {
+        return schematic
+    }
+    error "hf_core in $path mixes numbered and named devices"
+}

@@ -199,3 +199,20 @@ check local_copy_refuses_missing_include {
         error "accepted a missing include"
     }
 }
+
+check core_view_tells_extracted_from_schematic {
+    set cases [file join $root tests cases]
+    if {[hfmeas::core_view [file join $cases core_extracted.spice]] ne "extracted"} {
+        error "extracted core not recognised"
+    }
+    if {[hfmeas::core_view [file join $cases core_schematic.spice]] ne "schematic"} {
+        error "schematic core not recognised"
+    }
+}
+
+check core_view_refuses_two_definitions_and_a_missing_netlist {
+    set cases [file join $root tests cases]
+    refuses {hfmeas::core_view [file join $cases core_twice.spice]}
+    refuses {hfmeas::core_view [file join $cases absent.spice]}
+    refuses {hfmeas::core_view [file join $cases deck_leaf.spice]}
+}

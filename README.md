@@ -28,9 +28,10 @@ the reference at every corner. A margin read uses two thirds of that code.
 
 Figures from `make check` on a clean clone on 2026-12-23 (`signoff run
 signoff/hayfuse.toml` and `signoff run signoff/core.toml`, 8 cores). In the whole-circuit
-benches (chip, calfail, the calibration run of thresh) the core is the drawn and
-extracted hf_core and every other block is its schematic; the other benches are schematic
-throughout. Each row is given at its worst corner of typ, slow, fast, sf and fs (at the
+benches (chip, calfail, the calibration run of thresh, the latched trials of model) the
+core is the drawn and extracted hf_core and every other block is its schematic; the other
+benches are schematic throughout. signoff's own table (`spec/table.md`) calls every row
+"on the schematic"; the view column here is read from the netlists of the runs. Each row is given at its worst corner of typ, slow, fast, sf and fs (at the
 corner that the specification names, where it names one). Rows not yet met and parts
 not yet built are listed in `signoff/pending`.
 
@@ -54,18 +55,23 @@ not yet built are listed in `signoff/pending`.
 | fuse_peak_powerup (project row) | at most 1 uA | 0.095 uA | fast | `powerup` | schematic |
 | thin_oxide (project row) | at most 1.45 V | 1.320 V | fast | `chip` | extracted core |
 | margin_read (project row) | 1 | 1 | all five | `chip` | extracted core |
+| core_extracted (project row): the chip run's only hf_core is the extracted one | 1 | 1 | all five | `chip` | extracted core |
 | calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
 | calfail_peak (project row) | at most 100 uA | 0.013 uA | fast | `calfail` | extracted core |
 | read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
-| model_match: model's calibrated threshold against the transistors' | at most 5% | MODEL_ERR | MODEL_ERR_AT | `model` | model; transistors: extracted core's replica, schematic column |
-| code_diff (project row) | within 1 code | CODE_DIFF | all five | `model` | as above |
-| mid_err_pct (project row): threshold at code 32 | within 5% | MID_ERR | MID_ERR_AT | `model` | model; schematic column |
-| logic_bench | 0 failures | LOGIC_FAIL | typ | `logic` | RTL and model in Icarus |
-| logic_checks | at least 1 | LOGIC_CHECKS | typ | `logic` | RTL and model in Icarus |
-| reset_unknowns | 0 bits | RESET_UNK | typ | `logic` | RTL in Icarus |
-| flow_violations | 0 | FLOW_VIOL | typ | `flow` | routed controller |
-| flow_slack_slow, 5% derate | at least 0 ns | SLACK_SLOW | slow Liberty | `flow` | routed controller |
-| flow_slack_fast, 5% derate | at least 0 ns | SLACK_FAST | fast Liberty | `flow` | routed controller |
+| model_match: model's calibrated threshold against the transistors' | at most 5% | 0.01% | typ, fast, sf | `model` | model; transistors: extracted core's replica, schematic column |
+| code_diff (project row) | within 1 code | 0 | all five | `model` | as above |
+| mid_err_pct (project row): threshold at code 32 | within 5% | 0.01% | typ, fast, sf | `model` | model; schematic column |
+| logic_bench | 0 failures | 0 | typ | `logic` | RTL and model in Icarus |
+| logic_checks | at least 1 | 198 | typ | `logic` | RTL and model in Icarus |
+| reset_unknowns | 0 bits | 0 | typ | `logic` | RTL in Icarus |
+| flow_violations | 0 | 0 | typ | `flow` | routed controller |
+| flow_slack_slow, 5% derate | at least 0 ns | 0.577 ns | slow Liberty | `flow` | routed controller |
+| flow_slack_fast, 5% derate | at least 0 ns | 0.175 ns | fast Liberty | `flow` | routed controller |
+
+Both configurations end in SIGNOFF PASS. What is still missed stands in
+`signoff/pending`: the chip bench's run time, the mismatch run on schematic columns, and
+the tool's view labels; the standby stretch row is missed as printed above.
 
 The core's DRC and LVS are clean. Four planted faults, each a patch in `tests/faults/`
 that signoff applies to a copy, are caught: a program NMOS drawn at one finger's width
@@ -78,7 +84,7 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 "Timestep too small" (`doc/design_notes.rst`), and takes about 30 minutes a corner, so
-`make check` takes about CI_MIN minutes on 8 cores. That misses the 10 minutes a corner and
+`make check` takes about 45 minutes on 8 cores. That misses the 10 minutes a corner and
 30 minutes for the whole check that the design review set, and stands on the pending list.
 
 ## Blocks
