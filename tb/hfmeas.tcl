@@ -2,6 +2,17 @@
 
 namespace eval hfmeas {}
 
+# Read a whole text file
+proc hfmeas::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "hfmeas: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
 proc hfmeas::read_wrdata {path} {
     if {![file readable $path]} {
@@ -220,12 +231,7 @@ proc hfmeas::log_file_failure {path} {
 # Return which hf_core a run's netlist holds, extracted or schematic
 # The extracted core names its devices X0, X1 and so on, where the schematic has named instances.
 proc hfmeas::core_view {path} {
-    if {![file readable $path]} {
-        error "no netlist $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_text $path] "\n"]
     set definitions 0
     set inside 0
     set numbered 0

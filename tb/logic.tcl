@@ -15,10 +15,10 @@ set table [file join $root tests cases hf_model_typ.tbl]
 
 # Compile one testbench with Icarus and run it
 proc simulate {name sources arguments} {
-    global work
+    global work root
     set image [file join $work $name.vvp]
     puts "logic: compiling $name"
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -I [file join $root tb] -o $image {*}$sources 2>@1} message]} {
         puts stderr "logic: $name does not compile\n$message"
         exit 1
     }

@@ -1,24 +1,15 @@
 # Flow and logic bench readers
 
-namespace eval logicmeas {}
+source [file join [file dirname [file normalize [info script]]] hfmeas.tcl]
 
-# Read a whole text file
-proc logicmeas::slurp {path} {
-    if {![file isfile $path]} {
-        error "no report $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval logicmeas {}
 
 # Count the violations in the detailed router's DRC report
 # An empty report means a clean route, so the router's log must confirm the count.
 proc logicmeas::route_drc_count {path} {
     set violations 0
     set boxes 0
-    foreach line [split [slurp $path] "\n"] {
+    foreach line [split [hfmeas::read_text $path] "\n"] {
         set line [string trim $line]
         if {$line eq ""} {
             continue
@@ -41,7 +32,7 @@ proc logicmeas::route_drc_count {path} {
 # Take the final violation count from the detailed router's log
 proc logicmeas::route_log_violations {path} {
     set count ""
-    foreach line [split [slurp $path] "\n"] {
+    foreach line [split [hfmeas::read_text $path] "\n"] {
         if {[regexp {DRT-0199\]\s+Number of violations = (\S+?)\.?$} $line -> value]} {
             if {![string is integer -strict $value] || $value < 0} {
                 error "unreadable violation count in $path: $line"
@@ -52,7 +43,7 @@ proc logicmeas::route_log_violations {path} {
     if {$count eq ""} {
         error "no violation count in $path"
     }
-    if {![regexp -line {DRT-0198\] Complete detail routing\.} [slurp $path]]} {
+    if {![regexp -line {DRT-0198\] Complete detail routing\.} [hfmeas::read_text $path]]} {
         error "detailed routing did not complete in $path"
     }
     return $count
@@ -60,7 +51,7 @@ proc logicmeas::route_log_violations {path} {
 
 # Read antenna and unrouted-net counts from the routed check report
 proc logicmeas::route_checks {path} {
-    set lines [split [string trim [slurp $path]] "\n"]
+    set lines [split [string trim [hfmeas::read_text $path]] "\n"]
     if {[lindex $lines 0] ne "hf_ctrl routed checks"} {
         error "$path is not a routed check report"
     }
@@ -87,7 +78,7 @@ proc logicmeas::route_checks {path} {
 # path group, and ends with OpenSTA's worst slack, which must be the least path slack.
 proc logicmeas::timing_slack {path corner check} {
     set delay [dict get {setup max hold min} $check]
-    set text [slurp $path]
+    set text [hfmeas::read_text $path]
     set lines [split $text "\n"]
     set title "hf_ctrl $check at $corner, derate 0.95 early and 1.05 late"
     if {[lindex $lines 0] ne $title} {

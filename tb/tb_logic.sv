@@ -13,19 +13,7 @@ module tb_logic;
     logic [2:0]  pcol = 3'd0;
     logic [7:0]  q;
     logic        q_rep;
-    logic [7:0]  dout;
-    logic        ready, cal_fail, busy, rep, rden, wwl, pre_off;
-    logic [5:0]  code, cb;
-    logic [15:0] row;
-    logic [7:0]  psel;
-
-    hf_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .rd(rd), .addr(addr), .margin(margin),
-        .pgm(pgm), .pcol(pcol), .q(q), .q_rep(q_rep), .dout(dout),
-        .ready(ready), .cal_fail(cal_fail), .busy(busy), .code(code),
-        .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),
-        .psel(psel), .cb(cb)
-    );
+    `include "hf_ctrl_dut.svh"
 
     hf_model model (
         .clk(clk), .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),

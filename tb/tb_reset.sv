@@ -13,19 +13,7 @@ module tb_reset;
     logic [2:0]  pcol;
     logic [7:0]  q;
     logic        q_rep;
-    logic [7:0]  dout;
-    logic        ready, cal_fail, busy, rep, rden, wwl, pre_off;
-    logic [5:0]  code, cb;
-    logic [15:0] row;
-    logic [7:0]  psel;
-
-    hf_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .rd(rd), .addr(addr), .margin(margin),
-        .pgm(pgm), .pcol(pcol), .q(q), .q_rep(q_rep), .dout(dout),
-        .ready(ready), .cal_fail(cal_fail), .busy(busy), .code(code),
-        .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),
-        .psel(psel), .cb(cb)
-    );
+    `include "hf_ctrl_dut.svh"
 
     localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 6 + 16 + 1 + 1 + 1 + 1 + 8 + 6;
     localparam int TRIALS = 16;

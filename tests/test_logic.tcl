@@ -86,40 +86,40 @@ check violations_refuse_missing_log {
 set logic_cases [file join $root tests cases logic]
 
 check logic_counts_clean_run {
-    set counts [logicmeas::logic_summary [logicmeas::slurp [file join $logic_cases logic_pass.log]]]
+    set counts [logicmeas::logic_summary [hfmeas::read_text [file join $logic_cases logic_pass.log]]]
     near [dict get $counts checks] 199 0
     near [dict get $counts failures] 0 0
 }
 
 check logic_counts_failures {
-    set counts [logicmeas::logic_summary [logicmeas::slurp [file join $logic_cases logic_fail.log]]]
+    set counts [logicmeas::logic_summary [hfmeas::read_text [file join $logic_cases logic_fail.log]]]
     near [dict get $counts failures] 2 0
 }
 
 check logic_refuses_unlisted_failure {
-    refuses {logicmeas::logic_summary [logicmeas::slurp [file join $logic_cases logic_miscount.log]]}
+    refuses {logicmeas::logic_summary [hfmeas::read_text [file join $logic_cases logic_miscount.log]]}
 }
 
 check logic_refuses_run_without_counts {
-    refuses {logicmeas::logic_summary [logicmeas::slurp [file join $logic_cases logic_truncated.log]]}
+    refuses {logicmeas::logic_summary [hfmeas::read_text [file join $logic_cases logic_truncated.log]]}
 }
 
 check logic_refuses_missing_log {
-    refuses {logicmeas::slurp [file join $logic_cases no_such.log]}
+    refuses {hfmeas::read_text [file join $logic_cases no_such.log]}
 }
 
 check reset_counts_clean_run {
-    near [logicmeas::reset_summary [logicmeas::slurp [file join $logic_cases reset_clean.log]]] 0 0
+    near [logicmeas::reset_summary [hfmeas::read_text [file join $logic_cases reset_clean.log]]] 0 0
 }
 
 check reset_counts_unknown_bits {
-    near [logicmeas::reset_summary [logicmeas::slurp [file join $logic_cases reset_unknown.log]]] 14 0
+    near [logicmeas::reset_summary [hfmeas::read_text [file join $logic_cases reset_unknown.log]]] 14 0
 }
 
 check reset_refuses_run_without_counts {
-    refuses {logicmeas::reset_summary [logicmeas::slurp [file join $logic_cases reset_truncated.log]]}
+    refuses {logicmeas::reset_summary [hfmeas::read_text [file join $logic_cases reset_truncated.log]]}
 }
 
 check reset_refuses_run_without_samples {
-    refuses {logicmeas::reset_summary [logicmeas::slurp [file join $logic_cases reset_no_samples.log]]}
+    refuses {logicmeas::reset_summary [hfmeas::read_text [file join $logic_cases reset_no_samples.log]]}
 }

@@ -13,19 +13,7 @@ module tb_hf_ctrl;
     logic [2:0]  pcol = 3'd0;
     logic [7:0]  q = 8'd0;
     logic        q_rep = 1'b0;
-    logic [7:0]  dout;
-    logic        ready, cal_fail, busy, rep, rden, wwl, pre_off;
-    logic [5:0]  code, cb;
-    logic [15:0] row;
-    logic [7:0]  psel;
-
-    hf_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .rd(rd), .addr(addr), .margin(margin),
-        .pgm(pgm), .pcol(pcol), .q(q), .q_rep(q_rep), .dout(dout),
-        .ready(ready), .cal_fail(cal_fail), .busy(busy), .code(code),
-        .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),
-        .psel(psel), .cb(cb)
-    );
+    `include "hf_ctrl_dut.svh"
 
     // Clock, 10 MHz
     always #50 clk = ~clk;
