@@ -55,11 +55,23 @@ proc dcthresh::head {title} {
     return $text
 }
 
-# Write the replica column: hf_ref in row 0 behind an ammeter, 15 intact dummies
+# Write the replica and column 0 periphery: one hf_core, which the run's netlist holds as
+# the drawn core's extraction where the bench lists its layout, with each column's
+# precharge and program switch around it (program switches held off)
+proc dcthresh::core {} {
+    set text "\n* replica and column 0 periphery\n"
+    append text "xcore bl_rep bl0 s_rep s0 rden srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 q_rep dout0 vdd 0 hf_core\n"
+    append text "xpre_rep bl_rep pre 0 hf_pre\n"
+    append text "xpsw_rep vpp vpp bl_rep hf_psw\n"
+    append text "xpre0 bl0 pre 0 hf_pre\n"
+    append text "xpsw0 vpp vpp bl0 hf_psw\n"
+    return $text
+}
+
+# Write the replica column's cells: hf_ref in row 0 behind an ammeter, 15 intact dummies
 proc dcthresh::replica {} {
     variable rows
     set text "\n* replica column\n"
-    append text "xcol_rep bl_rep pre srst saen_b rden vpp pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 q_rep vdd vpp 0 hf_colio\n"
     append text "vam_rep bl_rep blr_rep 0\n"
     append text "xfr0 blr_rep fnr0 0 hf_ref\n"
     append text "xqr0 fnr0 0 rwl 0 hf_cellfet\n"
@@ -70,12 +82,16 @@ proc dcthresh::replica {} {
     return $text
 }
 
-# Write one data column: row 0 selected, its fuse a swept bench resistor in series with hf_fuse
+# Write one data column's cells, and its periphery unless it is column 0: row 0 selected,
+# its fuse a swept bench resistor in series with hf_fuse
 proc dcthresh::column {index} {
     variable rows
     set c $index
     set text "\n* data column $c\n"
-    append text "xcol$c bl$c pre srst saen_b rden vpp pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 dout$c vdd vpp 0 hf_colio\n"
+    # column 0's periphery is in hf_core
+    if {$c != 0} {
+        append text "xcol$c bl$c pre srst saen_b rden vpp pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 dout$c vdd vpp 0 hf_colio\n"
+    }
     append text "vam$c bl$c blb$c 0\n"
     append text "rb$c blb$c mid$c r={exp(v(ctl))}\n"
     append text "xf0_$c mid$c fn0_$c 0 hf_fuse\n"
@@ -83,6 +99,16 @@ proc dcthresh::column {index} {
     for {set row 1} {$row < $rows} {incr row} {
         append text "xf${row}_$c bl$c fn${row}_$c 0 hf_fuse\n"
         append text "xq${row}_$c fn${row}_$c 0 0 0 hf_cellfet\n"
+    }
+    return $text
+}
+
+# Write the core with the replica and column 0, then the other listed columns
+proc dcthresh::columns {columns} {
+    set text [core]
+    append text [replica]
+    foreach c [lsort -unique -integer [concat 0 $columns]] {
+        append text [column $c]
     }
     return $text
 }
@@ -258,7 +284,7 @@ proc dcthresh::read_thresholds {file columns} {
 # Calibrate the replica alone, returning the code (64 for none) and R_ref
 proc dcthresh::calibrate {} {
     set deck [head "replica calibration"]
-    append deck [replica]
+    append deck [columns {}]
     append deck "\n.control\nset num_threads=1\n"
     append deck [search_control]
     append deck ".endc\n.end\n"
@@ -278,9 +304,7 @@ proc dcthresh::thresholds {codes columns} {
     }
     set folder [file join [setting DIR] thresholds]
     set deck [head "column thresholds"]
-    foreach c $columns {
-        append deck [column $c]
-    }
+    append deck [columns $columns]
     append deck "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     foreach code $codes {
         append deck "\n* sweep at code $code\n"
@@ -301,10 +325,7 @@ proc dcthresh::thresholds {codes columns} {
 proc dcthresh::calibrated_thresholds {columns} {
     set folder [file join [setting DIR] calibrated]
     set deck [head "calibration and column thresholds"]
-    append deck [replica]
-    foreach c $columns {
-        append deck [column $c]
-    }
+    append deck [columns $columns]
     append deck "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck [search_control]
     append deck "\n* sweep every column at the found code\n"

@@ -6,7 +6,8 @@ source [file join [pwd] tb dcthresh.tcl]
 
 set columns {0 1 2 3 4 5 6 7}
 
-# Calibrate the replica and sweep all eight columns in one run
+# Calibrate the replica and sweep all eight columns in one run; the replica and column 0
+# are the run's hf_core, the other columns hf_colio
 puts "mismatch: calibrating the replica and sweeping [llength $columns] columns in $env(SIGNOFF_DIR)"
 if {[catch {dcthresh::calibrated_thresholds $columns} result]} {
     puts stderr "mismatch: $result"
@@ -30,3 +31,10 @@ if {[catch {hfmeas::worst $errors} worst]} {
 }
 puts [format "worst_err_pct = %.3f" $worst]
 puts "code = $code"
+
+# The replica and column 0 are the run's hf_core: say whether it is the drawn core's extraction
+if {[catch {hfmeas::core_view [dcthresh::setting NETLIST]} view]} {
+    puts stderr "mismatch: $view"
+    exit 1
+}
+puts "core_extracted = [expr {$view eq "extracted"}]"
