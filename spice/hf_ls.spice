@@ -1,6 +1,6 @@
 * hf_ls level shifter VDD to VPP
 
-.subckt hf_ls IN OUT OUTB VDD VPP VSS
+.subckt hf_ls IN OUT VDD VPP VSS
 
 * input inverter on VDD
 xip INB IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,19 +21,14 @@ xp2 XB X VPP VPP sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.6
 * Pull XB weakly to ground from VPP alone, so the latch comes up and stays off while VDD is absent.
 xkeep XB VPP VSS VSS sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output buffers for 1 pF
-* Take OUT from XB and OUTB from X through two stages each, so the core sees one small gate.
+* output buffer for 1 pF
+* Take OUT from XB through two stages, so the core sees one small gate.
 xan XA XB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xap XA XB VPP VPP sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xon OUT XA VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xop OUT XA VPP VPP sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbn XBA X VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp XBA X VPP VPP sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xobn OUTB XBA VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xobp OUTB XBA VPP VPP sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * capacitive preset
-* Couple X and OUTB to VPP, so the off state follows a fast VPP ramp before any PMOS conducts.
+* Couple X to VPP, so the off state follows a fast VPP ramp before any PMOS conducts.
 xpresetx X VPP cap_cmim w=6u l=6u
-xpresetb OUTB VPP cap_cmim w=6u l=6u
 .ends hf_ls

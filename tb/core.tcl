@@ -226,11 +226,11 @@ append deck "\n* read phases\n" [hfdeck::phase $nets]
 
 append deck "
 * word-line and read-switch drivers
-xls0 rwl_in0 rwl_ls0 rwl_off0 vdd vpp 0 hf_ls
+xls0 rwl_in0 rwl_ls0 vdd vpp 0 hf_ls
 xslew0 rwl_ls0 rwl0 0 hf_slew
-xlsrep rwlrep_in rwl_lsrep rwl_offrep vdd vpp 0 hf_ls
+xlsrep rwlrep_in rwl_lsrep vdd vpp 0 hf_ls
 xslewrep rwl_lsrep rwl_rep 0 hf_slew
-xlsrden rden_in rden rden_off vdd vpp 0 hf_ls
+xlsrden rden_in rden vdd vpp 0 hf_ls
 cwl0 rwl0 0 100f
 cwlrep rwl_rep 0 100f
 "

@@ -60,9 +60,9 @@ proc modeltrials::deck {code folder} {
 
     append text "
 * replica word line and read switch drivers
-xlsrep rwlrep_in rwl_lsrep rwl_offrep vdd vpp 0 hf_ls
+xlsrep rwlrep_in rwl_lsrep vdd vpp 0 hf_ls
 xslewrep rwl_lsrep rwl_rep 0 hf_slew
-xlsrden rden_in rden rden_off vdd vpp 0 hf_ls
+xlsrden rden_in rden vdd vpp 0 hf_ls
 
 * the drawn core with the replica column and column 0
 xcore bl_rep bl0 s_rep s0 rden srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 drep d0 vdd 0 hf_core

@@ -7,9 +7,10 @@ vpp vpp 0 {vpp}
 vsrc src 0 pulse(0 {vdd} 10n 0.5n 0.5n 50n 100n)
 rsrc src in 1k
 
-* shifter with 1 pF on each output
-xls in out outb vdd vpp 0 hf_ls
+* both shifters with 1 pF on their outputs
+xls in out vdd vpp 0 hf_ls
 cout out 0 1p
+xlsb in outb vdd vpp 0 hf_lsb
 coutb outb 0 1p
 
 .options method=gear reltol=1e-4

@@ -33,7 +33,7 @@ set corners {
     fs_lv       {fs 1.08 2.97  125 bcs bcs}
 }
 
-set leaves {hf_fuse hf_ref hf_cellfet hf_pre hf_rsw hf_pullup hf_sense hf_psw hf_ls hf_dly hf_slew}
+set leaves {hf_fuse hf_ref hf_cellfet hf_pre hf_rsw hf_pullup hf_sense hf_psw hf_ls hf_lsb hf_dly hf_slew}
 
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh tb/blocks/run.tcl DECK CORNER \[CORNER ...\]"
