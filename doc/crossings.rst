@@ -45,25 +45,25 @@ the budget that its block has in the read or program sequence, named in the last
      - ff_wcs
      - T1 17.23 ns, T2 38.31 ns
      - holds
-   * - hf_ls
+   * - hf_ls, hf_lsb
      - ``tb/blocks/ls.sp``
      - slow_cold
-     - 4.55 ns into 1 pF
+     - 4.43 ns into 1 pF
      - holds: under the 5.7 ns that the read sequence allows (V1)
-   * - hf_ls
+   * - hf_ls, hf_lsb
      - ``tb/blocks/ls.sp``
      - fast_hot_lv
-     - 4.02 ns
+     - 3.95 ns
      - holds
-   * - hf_ls
+   * - hf_ls, hf_lsb
      - ``tb/blocks/ls.sp``
      - ss_bcs
-     - 5.40 ns
-     - holds, with 0.3 ns to spare
-   * - hf_ls
+     - 5.27 ns
+     - holds, with 0.4 ns to spare
+   * - hf_ls, hf_lsb
      - ``tb/blocks/ls.sp``
      - ff_wcs
-     - 2.24 ns
+     - 2.20 ns
      - holds
    * - hf_pre
      - ``tb/blocks/pre.sp``

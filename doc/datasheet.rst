@@ -225,7 +225,7 @@ The table below gives the calibration at each corner, with the threshold at mid 
 for comparison. The spread at code 32 (6.52 to 16.58 kOhm) is what calibration removes.
 All figures are from the ``thresh`` testbench in the run named under "Results". The code
 comes from the controller in d_cosim calibrating the extracted core, and the thresholds
-from a DC sweep of a bench fuse on the schematic column 0 at that code.
+from a DC sweep of a bench fuse on column 0 of the extracted core at that code.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +358,8 @@ as recorded in the design review.
      - 39.0 ns
      - 30 to 40 ns
    * - Word line after T1 (level-shifter delay into 1 pF)
-     - 2.1 ns
-     - 5.7 ns
+     - 2.0 ns
+     - 5.5 ns
      -
    * - Evaluation, T2 to the next rising edge
      - 61 ns
@@ -422,14 +422,14 @@ Results
 -------
 
 These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff run`` on
-``signoff/hayfuse.toml`` and ``signoff/core.toml``, 8 cores). In the chip, calfail and
-core runs and in the calibration of ``thresh`` the core (replica and column 0) is the
-drawn and extracted layout, and every other block is its schematic. The other runs are
-schematic throughout. Least and greatest are over typ, slow, fast, sf and fs. A figure
+``signoff/hayfuse.toml`` and ``signoff/core.toml``, 8 cores). In the chip, calfail,
+core, thresh, model and mismatch runs the core (replica and column 0) is the drawn and
+extracted layout, and every other block is its schematic. The program, powerup and
+vddstep runs are schematic throughout. Least and greatest are over typ, slow, fast, sf and fs. A figure
 that a run gives at one corner only is placed in the column that its limit bounds. The
 table that ``signoff`` writes (``spec/table.md``) calls every row "on the schematic";
-the netlist of each chip, calfail, thresh and model run holds the extracted hf_core and
-no other definition of it, so the views below are taken from the netlists.
+the netlist of each chip, calfail, thresh, model and mismatch run holds the extracted
+hf_core and no other definition of it, so the views below are taken from the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +469,7 @@ no other definition of it, so the views below are taken from the netlists.
      - -2.26%
      - -1.69% (fs)
      - ``thresh``
-     - extracted core in calibration, schematic column in the DC sweep
+     - extracted core
    * - Margin threshold over normal threshold
      - 1.4 to 1.6
      - 1.505 (sf)
@@ -483,7 +483,7 @@ no other definition of it, so the views below are taken from the netlists.
      - 10.08 kOhm
      - 16.58 kOhm (slow)
      - ``thresh``
-     - schematic
+     - extracted core
    * - Peak read current, intact fuse
      - 100 uA
      - 42.6 uA (slow)
@@ -574,28 +574,28 @@ no other definition of it, so the views below are taken from the netlists.
      -
      - 3.67%
      - ``mismatch``
-     - schematic
+     - extracted core (replica and column 0), schematic columns 1 to 7
    * - Model's calibrated threshold against the transistors'
      - 5%
      - 0.004% (slow, fs)
      - 0.01%
      - 0.01% (typ, fast, sf)
      - ``model``
-     - model; extracted core's replica and schematic column
+     - model against the extracted core
    * - Model's calibrated code minus the transistors'
      - 1 code
      - 0
      - 0
      - 0
      - ``model``
-     - model; extracted core's replica and schematic column
+     - model against the extracted core
    * - Model's threshold at code 32 against the transistors'
      - 5%
      - 0.003% (slow)
      - 0.01%
      - 0.01% (typ, fast, sf)
      - ``model``
-     - model; schematic column
+     - model against the extracted core
    * - Failures in the controller testbench around the model
      - 0
      -

@@ -10,8 +10,9 @@ Departures from the plan
 hf_fuse and hf_ref have a third port, VSS, because the kit's rsil and rppd have a bulk
 terminal that must reach the substrate.
 
-hf_ls has two outputs, OUT and OUTB. The read word lines, the program word lines and RDEN
-take OUT. hf_psw needs VPP on its gate to stay off, so PSEL_B is taken from OUTB, whose off
+The level shifter comes in two forms. hf_ls drives the read word lines, the program word
+lines and RDEN, whose off state is 0 V. hf_psw needs VPP on its gate to stay off, so
+PSEL_B comes from hf_lsb, which buffers the other side of the same latch and whose off
 state is VPP.
 
 PRE turns off in every column while a fuse is programmed, not only in the programmed one.
@@ -37,6 +38,14 @@ With VPP first and no load on an output, VPP minus PSEL_B reached 0.81 V during 
 because the internal node X lagged VPP and the OUTB pull-down turned on for a moment. A MIM
 preset from X and from OUTB to VPP, with a wider X pull-up, holds it at 0.04 V. The worst
 delay rose to 5.7 ns at slow.
+
+Each shifter first had both output stages, so 34 of the 42 drove an unused 1 pF buffer
+and carried a second MIM preset, and 8 drove an unused buffer on the other side. That was
+168 transistors and 42 capacitors of the 1,814 PSP devices in the whole circuit. hf_ls now
+keeps only the OUT stage and the X preset, and hf_lsb only the OUTB stage with both
+presets. The lighter latch nodes shortened the worst delay into 1 pF from 5.68 ns to
+5.54 ns at slow and from 5.40 ns to 5.27 ns at ss_bcs (``tb/blocks/ls.sp``, both forms),
+and the power-up run gave 0.094 uA at fast, as before.
 
 The first keeper that holds the off state from VPP alone (0.3 um by 4 um) drew 41 uA from
 VPP in the on state at sf. At L = 12 um it draws 4.5 to 15 uA.
@@ -99,6 +108,18 @@ the benches keep the 0.1 ns cap everywhere. The chip bench's time stays on the p
 list with these three attempts. With the model, logic and flow benches added, ``.ci/run``
 on a clean clone took 45 min on 8 cores (2026-12-23), of which the specification rows
 took 41 min and the four planted faults 4 min.
+
+A fourth attempt kept the 0.1 ns cap and cut the work of each iteration instead. Matrix
+loading takes about 87% of the run, and nearly all of it is the 1,814 PSP devices, of
+which 672 sat in the 42 level shifters. Giving each shifter only the output stage that it
+drives (section "Level shifter") removed 168 of them. On copies of the chip testbench at
+slow, run as four simulations at once on 8 cores, the old netlist took 1608 s and the new
+one 1451 s, 10% less. The schedule has no idle cycles left to cut: the first read that
+busy permits after the program pulse is at edge 37 of the window 32 to 38, and every
+other gap is one cycle. Moving each word line's AND gate into its shifter would remove
+about 130 more devices (8%). Together these cannot reach the factor of 2.5 that
+10 minutes at slow on one core needs, so the chip testbench's time stays on the pending
+list with four attempts.
 
 Read current at the pull-up edges
 ---------------------------------

@@ -118,10 +118,10 @@ First review of the plan
      - medium
      - One power-up with a 100 ns ramp, the inverse pattern by switching the bench
        fuses, and no planted fault aimed at a chip row.
-     - ``chip`` at slow on one core. Still open after three recorded attempts: with the
-       0.1 ns step cap of R3 the chip bench takes about 30 min at slow, and short steps
-       only in the active windows of each cycle stopped at some corners (listed in
-       ``signoff/pending`` as chip_slow_time).
+     - ``chip`` at slow on one core. Still open after four recorded attempts: with the
+       0.1 ns step cap of R3 the chip bench takes about 24 min at slow, short steps
+       only in the active windows of each cycle stopped at some corners, and 9% fewer
+       devices (W1) saved 10% (listed in ``signoff/pending`` as chip_slow_time).
 
 Second review of the plan
 -------------------------
@@ -278,7 +278,7 @@ corner.
      - high
      - The word line's time constant is 2.2 ns (hf_slew, 2.8 kOhm rppd); the old word
        line falls after PRE has started to rise; level-shifter delays were measured at
-       2.1 to 5.7 ns. At slow the old word line is below 0.7 V 7.7 ns after the edge,
+       2.0 to 5.5 ns. At slow the old word line is below 0.7 V 7.7 ns after the edge,
        before T1 (14 ns or later).
      - ``tb/blocks/ls.sp`` and the ``core`` bench at every corner and crossing.
    * - V2
@@ -311,3 +311,40 @@ corner.
      - The program word lines also reach their cells through hf_slew; the charge of a
        program edge is about 0.3 pC.
      - ``program`` at every corner (row unselected_leak).
+
+Cost of the whole circuit and the mismatch run
+----------------------------------------------
+
+These cases were found while counting where the chip testbench spends its time and
+while checking which view of the core each run simulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Every level shifter had both output stages, so each of the 42 drove one 1 pF
+       buffer that nothing used. That was 168 transistors and 42 MIM presets of area,
+       a VPP shoot-through at every edge of an unused buffer, and 9% of the PSP devices
+       that the chip testbench loads at every iteration.
+     - low
+     - hf_ls keeps only the OUT stage (word lines and RDEN) and hf_lsb only the OUTB
+       stage with both presets (PSEL_B). Delays into 1 pF fell slightly, to 2.0 to
+       5.5 ns.
+     - ``tb/blocks/ls.sp`` at the five corners and four crossings; ``powerup``,
+       ``program`` and ``chip`` at every corner.
+   * - W2
+     - The mismatch run built every column from hf_colio, so neither its replica nor its
+       column 0 was the drawn core, and the DC sweeps of thresh and model used a
+       schematic column 0 as well.
+     - medium
+     - The DC threshold decks place one hf_core for the replica and column 0, with their
+       precharge and program switches, and hf_colio for columns 1 to 7. A bench that
+       lists the core's layout sweeps its extraction.
+     - ``mismatch`` (rows thresh_mismatch and mismatch_extracted), ``thresh`` and
+       ``model`` at every corner.

@@ -9,7 +9,7 @@ the reference at every corner. A margin read uses two thirds of that code.
 
 ```
  VPP ──┬───────────────────────────────┬──────────────────────────────┐
-       │ hf_rowdrv: 42 hf_ls            │ hf_psw x8 (hv PMOS)           │
+       │ hf_rowdrv: 34 hf_ls, 8 hf_lsb  │ hf_psw x8 (hv PMOS)           │
        │  WWL[15:0] RWL[15:0] RWL_REP   │   VPP ─► BL[c] by PSEL_B[c]    │
        │  RDEN PSEL_B[7:0]              │                               │
  hf_ctrl (SystemVerilog) ─► hf_phase (kit cells) ◄─ hf_dly (T1, T2)     │
@@ -28,9 +28,10 @@ the reference at every corner. A margin read uses two thirds of that code.
 
 Figures from `make check` on a clean clone on 2026-12-23 (`signoff run
 signoff/hayfuse.toml` and `signoff run signoff/core.toml`, 8 cores). In the whole-circuit
-benches (chip, calfail, the calibration run of thresh, the latched trials of model) the
-core is the drawn and extracted hf_core and every other block is its schematic; the other
-benches are schematic throughout. signoff's own table (`spec/table.md`) calls every row
+benches (chip, calfail, the calibration run of thresh, the latched trials of model) and
+in the DC threshold decks of thresh, model and mismatch, the replica and column 0 are the
+drawn and extracted hf_core and every other block is its schematic. The program,
+powerup and vddstep benches are schematic throughout. signoff's own table (`spec/table.md`) calls every row
 "on the schematic"; the view column here is read from the netlists of the runs. Each row is given at its worst corner of typ, slow, fast, sf and fs (at the
 corner that the specification names, where it names one). Rows not yet met and parts
 not yet built are listed in `signoff/pending`.
@@ -44,24 +45,25 @@ not yet built are listed in `signoff/pending`.
 | core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
 | read_supply | at most 1.2 mA | 0.475 mA | typ | `chip` | extracted core |
 | standby (stretch) | at most 1 uA | 3.93 uA, missed | fast, 125 C | `chip` | extracted core |
-| thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core in calibration, schematic column in the DC sweep |
+| thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core |
 | thresh_normal_5pct (stretch) | -5 to 5% | -4.54%, met | sf | `thresh` | as above |
 | cal_code | 20 to 63 | 24 (49 at slow) | fast | `thresh` | as above |
 | margin_ratio | 1.4 to 1.6 | 1.541 | slow | `thresh` | as above |
-| mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | schematic |
-| thresh_mismatch, 10 fixed-seed samples | at most 15% | 3.67% | typ | `mismatch` | schematic |
+| mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | extracted core |
+| thresh_mismatch, 10 fixed-seed samples | at most 15% | 3.67% | typ | `mismatch` | extracted core for the replica and column 0, schematic columns 1 to 7 |
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
 | unselected_leak | at most 1 uA | 0.0095 uA | fast, 125 C | `program` | schematic |
 | fuse_peak_powerup (project row) | at most 1 uA | 0.095 uA | fast | `powerup` | schematic |
 | thin_oxide (project row) | at most 1.45 V | 1.320 V | fast | `chip` | extracted core |
 | margin_read (project row) | 1 | 1 | all five | `chip` | extracted core |
 | core_extracted (project row): the chip run's only hf_core is the extracted one | 1 | 1 | all five | `chip` | extracted core |
+| mismatch_extracted (project row): the mismatch run's replica and column 0 are the extracted core | 1 | 1 | typ, 10 samples | `mismatch` | extracted core |
 | calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
 | calfail_peak (project row) | at most 100 uA | 0.013 uA | fast | `calfail` | extracted core |
 | read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
-| model_match: model's calibrated threshold against the transistors' | at most 5% | 0.01% | typ, fast, sf | `model` | model; transistors: extracted core's replica, schematic column |
+| model_match: model's calibrated threshold against the transistors' | at most 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
 | code_diff (project row) | within 1 code | 0 | all five | `model` | as above |
-| mid_err_pct (project row): threshold at code 32 | within 5% | 0.01% | typ, fast, sf | `model` | model; schematic column |
+| mid_err_pct (project row): threshold at code 32 | within 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
 | logic_bench | 0 failures | 0 | typ | `logic` | RTL and model in Icarus |
 | logic_checks | at least 1 | 198 | typ | `logic` | RTL and model in Icarus |
 | reset_unknowns | 0 bits | 0 | typ | `logic` | RTL in Icarus |
@@ -70,8 +72,8 @@ not yet built are listed in `signoff/pending`.
 | flow_slack_fast, 5% derate | at least 0 ns | 0.175 ns | fast Liberty | `flow` | routed controller |
 
 Both configurations end in SIGNOFF PASS. What is still missed stands in
-`signoff/pending`: the chip bench's run time, the mismatch run on schematic columns, and
-the tool's view labels; the standby stretch row is missed as printed above.
+`signoff/pending`: the chip bench's run time and the tool's view labels. The standby
+stretch row is missed as printed above.
 
 The core's DRC and LVS are clean. Four planted faults, each a patch in `tests/faults/`
 that signoff applies to a copy, are caught: a program NMOS drawn at one finger's width
@@ -95,7 +97,7 @@ The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 | Precharge (hf_pre), program switch (hf_psw) | `spice/hf_pre.spice`, `hf_psw.spice` | schematic: they stay outside the drawn core, in hf_top and hf_colio |
 | Core: replica and column 0 (hf_rsw, hf_pullup, hf_sense twice) | `spice/hf_core.spice`, drawn by `layout/hf_core.tcl` | extracted, with wiring capacitance |
 | Columns 1 to 7 (hf_colio) | `spice/hf_colio.spice` | schematic |
-| Level shifters, word-line slew resistors | `spice/hf_ls.spice`, `hf_slew.spice`, in `hf_rowdrv.spice` | schematic |
+| Level shifters, word-line slew resistors | `spice/hf_ls.spice`, `hf_lsb.spice`, `hf_slew.spice`, in `hf_rowdrv.spice` | schematic |
 | Read-phase delay and logic | `spice/hf_dly.spice`, `hf_phase.spice` (kit cells) | schematic |
 | Controller | `rtl/hf_ctrl.sv` | Icarus in d_cosim; routed by the stock OpenROAD flow (`flow/hf_ctrl.tcl`) |
 | Real-number model of the analog part | `rtl/hf_model.sv` | parameters from block simulations at each corner (`tb/model.tcl`) |
