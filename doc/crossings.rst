@@ -165,8 +165,10 @@ The core bench's replica search gave codes 24 (fast), 32 (sf), 33 (typ), 35 (fs)
 20 to 63, and cal_fail rises below 16. The highest code, 58 with ss devices and bcs
 passives, leaves 5 codes; the lowest, 20 with ff devices and wcs passives, leaves 4
 codes above the guard. In the ten fixed-seed mismatch samples at typ (``signoff run``,
-bench ``mismatch``, schematic, 2026-12-23) the replica's code stayed at 33 in every
-sample, and the worst column threshold lay 3.67% from the reference.
+bench ``mismatch``, schematic columns, 2026-12-23) the replica's code stayed at 33 in
+every sample, and the worst column threshold lay 3.67% from the reference. With the
+extracted core as the replica and column 0 the code was 32 or 33 and the worst threshold
+4.02%.
 
 No block stopped working or missed its budget at a crossing, so no crossing became a
 project row.

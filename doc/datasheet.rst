@@ -500,16 +500,16 @@ hf_core and no other definition of it, so the views below are taken from the net
      - extracted core
    * - Read supply current
      - 1.2 mA at typical
-     - 0.386 mA (slow)
-     - 0.475 mA
-     - 0.586 mA (fast)
+     - 0.379 mA (slow)
+     - 0.467 mA
+     - 0.577 mA (fast)
      - ``chip``
      - extracted core
    * - Standby current
      - stretch, 1 uA at fast and 125 C
      - 0.009 uA (sf)
      - 0.026 uA
-     - 3.93 uA (fast, 125 C), missed
+     - 3.90 uA (fast, 125 C), missed
      - ``chip``
      - extracted core
    * - Largest voltage on a thin-oxide device
@@ -570,14 +570,14 @@ hf_core and no other definition of it, so the views below are taken from the net
      - extracted core
    * - Worst column threshold, 10 mismatch samples at typical
      - 15%
-     - 2.61%
+     - 1.17%
      -
-     - 3.67%
+     - 4.02%
      - ``mismatch``
      - extracted core (replica and column 0), schematic columns 1 to 7
    * - Model's calibrated threshold against the transistors'
      - 5%
-     - 0.004% (slow, fs)
+     - 0.005% (slow, fs)
      - 0.01%
      - 0.01% (typ, fast, sf)
      - ``model``

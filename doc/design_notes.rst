@@ -119,7 +119,9 @@ busy permits after the program pulse is at edge 37 of the window 32 to 38, and e
 other gap is one cycle. Moving each word line's AND gate into its shifter would remove
 about 130 more devices (8%). Together these cannot reach the factor of 2.5 that
 10 minutes at slow on one core needs, so the chip testbench's time stays on the pending
-list with four attempts.
+list with four attempts. The clean-clone run of ``.ci/run`` that followed took 51 min
+on 8 cores, with 1656 to 1753 s for each chip corner and 915 to 934 s for each calfail
+corner, beside seven other runs.
 
 Read current at the pull-up edges
 ---------------------------------

@@ -225,7 +225,7 @@ stood in for the core.
        Footers on the sense stages and on the code drivers would take about 0.8 uA more
        and were left out: the first delays the latch, the second is not a kit cell as
        drawn. The stretch row stays unmet.
-     - ``chip`` standby_ua: 3.93 uA at fast and 125 C and 0.916 uA at typ and 125 C
+     - ``chip`` standby_ua: 3.90 uA at fast and 125 C and 0.916 uA at typ and 125 C
        (schematic, whole circuit).
    * - R5
      - hf_dly used a kit inverter with its VDD pin tied to its output as a bare NMOS,
@@ -249,7 +249,9 @@ stood in for the core.
      - medium
      - Not met. The 0.1 ns step cap that R3 needs makes the chip bench take about
        30 min a corner (1853 to 1889 s, five corners together on 8 cores), so CI takes
-       45 min on a clean clone with the model, logic and flow benches in it (2026-12-23).
+       45 to 51 min on a clean clone with the model, logic and flow benches in it
+       (2026-12-23; 1656 to 1753 s a chip corner in the last, with the single-output
+       level shifters).
        Short steps only in the active windows took the chip bench at slow to 792 s but
        stopped four of six corners. Listed as chip_slow_time in ``signoff/pending``; the times are
        in ``doc/design_notes.rst``, section "Simulation time".

@@ -43,14 +43,14 @@ not yet built are listed in `signoff/pending`.
 | cal_cycles | 1 to 16 cycles | 9 | all five | `chip` | extracted core |
 | read_peak: intact 200 Ohm fuse | at most 100 uA | 64.1 uA | fast | `chip` | extracted core |
 | core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
-| read_supply | at most 1.2 mA | 0.475 mA | typ | `chip` | extracted core |
-| standby (stretch) | at most 1 uA | 3.93 uA, missed | fast, 125 C | `chip` | extracted core |
+| read_supply | at most 1.2 mA | 0.467 mA | typ | `chip` | extracted core |
+| standby (stretch) | at most 1 uA | 3.90 uA, missed | fast, 125 C | `chip` | extracted core |
 | thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core |
 | thresh_normal_5pct (stretch) | -5 to 5% | -4.54%, met | sf | `thresh` | as above |
 | cal_code | 20 to 63 | 24 (49 at slow) | fast | `thresh` | as above |
 | margin_ratio | 1.4 to 1.6 | 1.541 | slow | `thresh` | as above |
 | mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | extracted core |
-| thresh_mismatch, 10 fixed-seed samples | at most 15% | 3.67% | typ | `mismatch` | extracted core for the replica and column 0, schematic columns 1 to 7 |
+| thresh_mismatch, 10 fixed-seed samples | at most 15% | 4.02% | typ | `mismatch` | extracted core for the replica and column 0, schematic columns 1 to 7 |
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
 | unselected_leak | at most 1 uA | 0.0095 uA | fast, 125 C | `program` | schematic |
 | fuse_peak_powerup (project row) | at most 1 uA | 0.095 uA | fast | `powerup` | schematic |
@@ -85,8 +85,8 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 `doc/design_notes.rst`.
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
-"Timestep too small" (`doc/design_notes.rst`), and takes about 30 minutes a corner, so
-`make check` takes about 45 minutes on 8 cores. That misses the 10 minutes a corner and
+"Timestep too small" (`doc/design_notes.rst`), and takes about 28 minutes a corner, so
+`make check` takes about 50 minutes on 8 cores. That misses the 10 minutes a corner and
 30 minutes for the whole check that the design review set, and stands on the pending list.
 
 ## Blocks
