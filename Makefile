@@ -2,7 +2,6 @@
 
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIM_DIR := build/signoff/hayfuse.sim.chip/spec/chip/$(CORNER)
 
 # Run folders that the datasheet plots are drawn from
 PLOT_CORE ?= build/signoff/core/spec/core/typ
@@ -21,9 +20,20 @@ schem:
 	tclsh scripts/gen_array.tcl
 	tclsh scripts/gen_benches.tcl
 
-# Run the chip testbench at one corner and plot it
+# Each corner's own temperature, from signoff/hayfuse.limits.toml
+SIM_TEMP_typ := 27
+SIM_TEMP_slow := 125
+SIM_TEMP_fast := -40
+SIM_TEMP_sf := -40
+SIM_TEMP_fs := 125
+SIM_TEMP := $(SIM_TEMP_$(CORNER))
+SIM_DIR := build/signoff/hayfuse.sim.chip/spec/chip/$(CORNER)_temp_$(SIM_TEMP).0
+
+# Run the chip testbench once at one corner and plot it
+# --at replaces the standby row's 125 C, which would otherwise add a second run.
 sim: schem rtl layout
-	signoff sim signoff/hayfuse.toml chip --corner $(CORNER)
+	@test -n "$(SIM_TEMP)" || { echo "sim: CORNER must be typ, slow, fast, sf or fs"; exit 2; }
+	signoff sim signoff/hayfuse.toml chip --corner $(CORNER) --at temp=$(SIM_TEMP)
 	tclsh scripts/plot_chip.tcl $(SIM_DIR) runs/sim-$(CORNER)
 
 test: rtl

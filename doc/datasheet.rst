@@ -180,7 +180,10 @@ Power-up
 VDD and VPP may come up in either order. Every level shifter holds its output off from
 VPP alone, so no word line, program switch or read switch turns on while VDD is missing.
 You must hold rst_n low until both supplies are in range, because a calibration that runs
-during a ramp picks a wrong code.
+during a ramp picks a wrong code. The clock must run while rst_n is low. The row selects,
+the read switch and the pull-up code are held in hf_top between clock edges, and they
+take their idle state at the first rising edge and T1 after the supplies come up or
+after rst_n falls.
 
 ::
 
@@ -296,17 +299,19 @@ Read cycle
 ----------
 
 A read of row addr is requested by holding rd high with addr at a rising edge (edge k)
-where busy is low. The controller selects the row at that edge, and the read takes
-place during the following cycle in this order.
+where busy is low. The controller changes its row select, rden and code bus within
+about 1 ns of that edge, and the read takes place during the following cycle in this
+order.
 
 #. At edge k the latch holds the last bit and PRE starts to ground the bitline, with an
    edge of 2 ns or more.
-#. Once PRE has started to turn on, the word line of the last read falls. Its slew
-   resistor gives it a time constant of about 2.2 ns.
-#. At T1 the pull-up takes the code of this cycle: c, floor(2c/3) with margin high, or
-   off when the cycle holds no read. RDEN, which rose at the edge that started the
-   burst, falls here at the end of a burst, so it switches only while no read NMOS
-   conducts.
+#. Once PRE has started to turn on, the word line of the last read falls. hf_phase
+   holds the last row's select until then, whenever the controller's outputs change.
+   The slew resistor gives the word line a time constant of about 2.2 ns.
+#. At T1 hf_phase takes the row select and the code of this cycle. The code is c,
+   floor(2c/3) with margin high, or off when the cycle holds no read. RDEN, which rose
+   at the edge that started the burst, falls here at the end of a burst, so it switches
+   only while no read NMOS conducts.
 #. One level-shifter delay after T1 the word line of addr rises onto the grounded
    bitline.
 #. At T2 PRE turns off and the latch becomes transparent. The bitline of a programmed
@@ -325,6 +330,7 @@ RDEN is off. During reads PRE holds it through the read switch.
                      0      T1       T2      50                       100 ns
                      |       |        |       |                        |
     clk             _/------------------------\________________________/----------
+    row, rden, cb   =X= addr, this cycle =============================X= next =====
     PRE             _/-----------------\_______________________________/----------
     RWL, last row   ---\__________________________________________________________
     RWL[addr]       ___________/-----------------------------------------\________
@@ -339,7 +345,10 @@ T1 and T2 come from hf_dly, an RC delay of kit resistors and gate capacitors, an
 when clk falls. The figures below are from the delay block testbench
 (``tb/blocks/dly.sp``, schematic) at the five corners, four crossings of them and six
 supply variants, and from the level-shifter testbench (``tb/blocks/ls.sp``, schematic),
-as recorded in the design review.
+as recorded in the design review. The controller's outputs are timed by OpenSTA on the
+routed controller of ``make flow``, the minimum at the fast Liberty and the maximum at
+the slow one, with the flow's 5% derate (``doc/design_notes.rst``, section "Row selects
+and the controller's clock-to-output").
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +358,10 @@ as recorded in the design review.
      - Min
      - Max
      - Budget
+   * - Controller outputs (row, rep, rden, wwl, pre_off, psel, cb)
+     - 0.37 ns
+     - 1.03 ns
+     - under T1, 10 ns in the constraints
    * - T1
      - 14.1 ns
      - 18.0 ns
@@ -411,7 +424,8 @@ edges. If pgm falls before P3, the sequence unwinds without a pulse.
 Integration rules
 -----------------
 
-* rst_n must stay low until both supplies are in range.
+* rst_n must stay low until both supplies are in range, and the clock must run while it
+  is low.
 * A request (rd or pgm) is taken only at a rising edge where ready is high, cal_fail is
   low and busy is low. A read requested at the edge where pgm falls is ignored, so raise
   rd again at the first edge where busy is low.

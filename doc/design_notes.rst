@@ -123,6 +123,118 @@ list with four attempts. The clean-clone run of ``.ci/run`` that followed took 5
 on 8 cores, with 1656 to 1753 s for each chip corner and 915 to 934 s for each calfail
 corner, beside seven other runs.
 
+The profile below and the attempts after it were run on copies of the chip testbench in
+``build/exp/``, with the whole circuit on transistors and the extracted core, each
+ngspice on one thread and up to eight runs at once on 8 cores. ``.option acct`` and
+``rusage all`` gave the counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - First 800 ns at typ
+     - Time points
+     - Newton iterations
+     - Analysis time
+     - Device load
+   * - 0.1 ns cap
+     - 8,104
+     - 18,779
+     - 213 s
+     - 179 s
+   * - No cap (tstep 1 ns)
+     - 941
+     - 4,254
+     - 52 s
+     - 46 s
+
+Without the cap the same deck stopped at 865.95 ns with "Timestep too small", every
+retry reporting a singular matrix down to a step of 1.25e-21 s. Sparse in place of KLU
+stopped at the same time, with every node NaN. To see the failing step itself, a
+Verilog-A probe compiled with OpenVAF (a zero current into one node and a
+``$display`` of its voltage) was placed on every net of the periphery, so that ngspice
+printed every Newton iterate inside a time window. Three failures were followed this
+way.
+
+* typ, trapezoidal, 1 ns steps. The last accepted point, 865.95 ns, lies halfway up
+  T1's edge (T1 at 0.63 V, the clock inverters of the code latches at mid-rail). The
+  first iterate of the next step put the code latch of bit 3 (``xcbl3``, a kit
+  dlhq_1, the bit that flips at this trial) at -3.6 kV on the stack node of its input
+  gate and -3.3 kV on its storage node, and T1 itself moved down by 1.4 V. Eight
+  iterations later the largest node was 1e63 V.
+* typ, trapezoidal, 5 ns steps allowed. At 601.5 ns, just after the eight data columns
+  of a calibration cycle tripped together (their bitlines have no cell selected and
+  charge from the pull-up), the first iterate of a 0.4 ns step carried the last slope
+  of a sense latch's feedback node and a Q buffer over the whole step, to -8 V and
+  +8 V.
+* sf, Gear. At T2 of edge 13 (1389 ns) the whole cascade that T2 starts (hold_n, eval,
+  phase, SAEN_B, nine sense latches, DOUT and the Q buffers, and pre_n to PRE) fell
+  inside one 0.9 ns step that began while nothing moved. The iterates swung 2 to 5 V
+  past the rails for 100 iterations and then diverged.
+
+No node held only by off devices and no device outside its model's range started any of
+them. Each failing step contains a cascade of logic that an analog threshold (a
+comparator of hf_dly, the sense inverters, PRE's slow edge) starts after a quiet stretch
+in which the truncation error let the step grow. The kit's PSP and r3_cmc models are
+OSDI builds with no limiting of the voltage step between iterates, and ngspice starts
+each retry of a rejected step from the last iterate, so one iterate that leaves the
+rails ends the run. The 0.1 ns cap keeps every such cascade spread over many steps.
+
+The bench fuse's ammeter was the one cause inside the circuit that the profile could
+mend. The zero-volt source in series with the 1 Ohm intact state made a branch current
+that had to settle to abstol through 1 Ohm, which is why the chip and calfail decks
+had set abstol to 1 uA, and at 1 uA the truncation error of every femtofarad node in the
+kit cells passes unseen. The fuse current is now read as the bench fuse's own source
+current (``tb/hf_benchfuse.spice``) and the decks keep the project's abstol of 1 nA. It
+did not change the cost with the cap (219 s against 224 s for the first 800 ns).
+
+A fifth, sixth and seventh attempt then tried to run without the cap at every corner.
+Each row is the chip testbench, trapezoidal with xmu 0.45 unless Gear is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Settings
+     - Result
+   * - No cap, ammeters removed, abstol 1 nA (old hf_phase, delay 2 ns)
+     - Ran through at typ (417 s), slow (388 s) and fs (413 s) with every figure as with
+       the cap (typ 256 bits, 49.0 uA). Stopped at fast (864 ns, T1) and sf (652 ns, the
+       word-line window closing on PRE's slow edge).
+   * - No cap, Gear (old hf_phase, delay 2 ns)
+     - Ran through at typ (378 s), slow (427 s), fast (450 s) and fs (451 s), 256 bits at
+       each, read peak 63.0 uA at fast. Stopped at sf (656 ns).
+   * - No cap, held selects and delay 0.4 ns, trapezoidal or Gear
+     - Stopped at sf (889 ns, T2), fs (1151 ns, 1 ns after an edge) and fast (681 to
+       881 ns).
+   * - No cap, tighter truncation control: trtol 1 (ngspice's own setting with XSPICE),
+       chgtol 1e-15 C, abstol 1 pA, itl4 of 5 or 10
+     - Stopped at sf between 652 and 4389 ns. trtol 1 with chgtol 1e-15 C had covered
+       less than half the run at sf after 15 minutes.
+   * - Caps of 0.15 and 0.25 ns (trapezoidal), 0.2 and 0.5 ns (Gear)
+     - The trapezoidal caps stopped at typ within 800 ns. Gear with 0.2 ns took 134 s for
+       the first 800 ns (against 213 s) and stopped at fast (681 ns) and fs (864 ns).
+       Gear with 0.5 ns stopped at fast (52 ns) and sf.
+
+The 0.1 ns cap therefore stays, and the chip testbench's time stays on the pending list
+with seven attempts. A deck of hf_phase and hf_dly alone, with sources in place of the
+controller and capacitors in place of their loads, ran 3 us without a cap and without a
+failure, so the cascades fail only with the whole circuit behind them.
+
+Two cuts that need no change of the circuit were made beside the attempts. The calfail
+testbench ran 33 cycles, four read requests after each failed calibration, for two flags
+and one peak. It now makes one request after each calibration, at rows 0 and 15 so that
+every address bit moves both ways, with a reset of one cycle between them, in 25 cycles
+(2.55 us in place of 3.35 us). At fast it gave cal_fail 1 and 0.013 uA, as before, in
+12 min beside five other runs. ``make sim`` ran the chip testbench twice at each corner,
+because the standby row's extra temperature of 125 C adds a run at every corner that
+``signoff sim`` is given. It now passes the corner's own temperature with ``--at``, so
+one corner costs one run. The read word-line gates that the earlier attempt counted
+among the 130 devices to save became the held selects of R8 (section "Row selects and the
+controller's clock-to-output"), 10 devices a select in place of 6. Moving the 16 program
+word-line gates into their level shifters would save about 64 of the 1,586 PSP devices,
+4% of the load, against the factor of four that the cap costs, so it was not done.
+
 Read current at the pull-up edges
 ---------------------------------
 
@@ -156,6 +268,136 @@ found two more causes at fast, both at the clock edge.
 * The old word line fell at the edge, while PRE was still off and the whole read
   current flowed in the fuse. MR's gate charge then added about 15 uA at the start of the
   fall. The word line now falls once PRE has started to turn on (64 uA).
+
+Row selects and the controller's clock-to-output
+------------------------------------------------
+
+hf_phase gated each row and replica select with the word-line window, ``ROW_C &
+wl_en``, where wl_en = wl_on & rden stays high until PRE has risen, 1 to 2 ns after the
+clock edge. The routed controller changes its outputs about 0.4 ns after the edge at the
+fast corner, so at each change of row the old word line fell before PRE held the
+bitline, and the new row's RWL_IN pulsed for about 1 ns onto a bitline that the last row
+may have left charged. The benches hid it, because d_cosim's delay of 2 ns and the core
+testbench's sources 2.5 ns after the edge put every controller output after PRE had
+risen. On a copy of the controller cosimulation deck (``tb/blocks/cosim.sp``, typ,
+schematic) with the outputs 0.4 ns after the edge, RWL_IN2 reached 1.21 V 3 ns after the
+edge that moved the read from row 1 to row 2, and RWL_IN1 fell 1.5 ns after that edge
+instead of 3.1 ns.
+
+Each read select is now set from the controller's row while T1 is high, and its own
+feedback holds it until the window closes (RWL_IN = wl_en & (RWL_IN | ROW_C & T1), an
+a21oi_1 and a nor2_1). The window takes the read enable latched at T1 (rdenq) in place
+of the raw rden, so it stays open past the edge that ends a burst. The word lines
+therefore move only with T1 and PRE, for any clock-to-output from 0 to well under T1.
+Through a program rdenq stays low, so the selected row never reaches its read word line,
+even while PRE is held off and wl_on stays high. A kit latch with reset (dlhrq_1) in
+place of each AND gate would do the same with 20 devices a select instead of 10.
+hf_phase grew from 438 to 508 PSP devices and hf_top's schematic from 1,516 to 1,586,
+where the latches would have made 1,754.
+
+A fresh review of the change worked a reset with the clock stopped low in the middle of a
+read: rdenq stays high in its closed latch and wl_on stays high while the clock is low,
+so the selected word line stays on for as long as the clock is stopped, where the old
+gate dropped it with rden. Taking the raw rden into the window while the clock is low
+(a nand3_1 of wl_on, rdenq and rden or clk) clears the selects in reset, but with it the
+core testbench stopped with "Timestep too small" at typ, fast and fs, 1.9 ns after a
+falling clock edge, where its 0.5 ns step limit had been enough before. The selects
+therefore keep the two-input window, and the datasheet asks that the clock run while
+rst_n is low, which clears every select, RDEN and the code at the first edge and T1.
+
+The other controller outputs need no holding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Output
+     - Reaches
+     - Why its arrival does not matter
+   * - cb
+     - Pull-up gates
+     - Latched at T1, as before.
+   * - rden
+     - RDEN, SRST, PRE and SAEN_B (through eval)
+     - Rises at the edge that starts a burst, when no word line is on and the code is
+       off. RDEN and SRST return at T1 through rdenq. At the end of a burst it only
+       closes the evaluation window a little earlier, still after the edge. A
+       clock-to-output under about 0.1 ns could lift eval for less than that at the
+       start of a burst, while no word line is on and no byte is taken. eval keeps the
+       raw rden so that PRE is on under reset before any T1.
+   * - row with wwl
+     - Program word lines
+     - Rise together one edge after a program starts and fall together one edge after
+       PRE is back on, while rden is low.
+   * - pre_off, psel
+     - PRE, program switches
+     - Program steps, each a cycle away from the others.
+
+The clock-to-output comes from the routed controller of ``make flow``. Its timing script
+``flow/hf_ctrl_sta.tcl`` reads ``6_final.odb`` and ``6_final.spef`` with the fast Liberty
+(``sg13g2_stdcell_fast_1p32V_m40C``), ``flow/hf_ctrl.sdc`` (0.02 pF on each output), the
+propagated clock and the 5% derate, and writes the earliest arrival at every output into
+``hf_ctrl_fast_outputs.rpt`` beside its setup and hold reports. The smallest is psel[4] at 0.366 ns, through two clock buffers, its
+dfrbpq_1 and a buf_1 output buffer. Of the read selects, row[6] arrives at 0.371 ns,
+rden at 0.376 ns and rep at 0.377 ns. The latest output at fast is cb[5] at 0.435 ns,
+and at the slow Liberty cb[5] at 1.031 ns. d_cosim's delay in ``tb/hf_ctrl_cosim.spice``
+is therefore 0.4 ns. Its bridges add 0.1 ns on the inputs and a 0.5 ns ramp on the
+outputs.
+
+The core testbench (``tb/core.tcl``) now reads a 20 kOhm programmed bench fuse in row 1
+of column 0 between reads of the intact row 0, in both orders, with the controller's
+outputs 0.4 ns and 2 ns after the edge. Every run read each intact fuse as '0' and the
+programmed one as '1'. The table gives the peak current through the intact fuse, from
+``signoff sim signoff/core.toml core`` with the extracted core (run folders
+``build/race/runs/core-CORNER``). The row before the change is the same testbench on a
+scratch tree holding the old hf_phase, with the extracted core of the typ run
+(``build/race/runs/old-typ``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 25 20 20
+
+   * - Corner
+     - Code
+     - hf_phase
+     - Outputs at 0.4 ns
+     - Outputs at 2 ns
+   * - typ
+     - 33
+     - before the change
+     - 58.9 uA
+     - 49.2 uA
+   * - typ
+     - 33
+     - held selects
+     - 49.3 uA
+     - 49.2 uA
+   * - slow
+     - 48
+     - held selects
+     - 37.5 uA
+     - 37.5 uA
+   * - fast
+     - 24
+     - held selects
+     - 63.9 uA
+     - 63.4 uA
+   * - sf
+     - 32
+     - held selects
+     - 46.2 uA
+     - 46.2 uA
+   * - fs
+     - 35
+     - held selects
+     - 51.2 uA
+     - 51.0 uA
+
+With the old hf_phase the peak came 1.6 ns after the edge that moved the read from the
+intact row to the programmed one, and 57.9 uA came at the edge that ended the burst.
+With the held selects the two timings differ by at most 0.5 uA. That is the testbench's
+own numerical spread, because at fast the two runs give 63.6 and 63.0 uA at the edge of
+350 ns, where no controller output moves.
 
 Level-shifter leakage
 ---------------------
@@ -221,11 +463,13 @@ What the runs showed, on copies of the sign-off decks in ``build/``:
   (6.2 us) at 0.25 ns still stopped at typ, fast, sf and fs (slow was stopped unfinished),
   at T2 or just after a falling edge.
 
-The fix is a maximum time step of 0.1 ns in the chip, thresh and calfail testbenches,
-with abstol at 1e-6 A in the chip and calfail decks: at 1e-9 A the chip bench stopped at 2.0 us
-on the current of a bench fuse's ammeter, which in series with the 1 Ohm intact fuse
-must settle to 1 nV where the node tolerance is 10 uV. Node voltages keep reltol 1e-3
-and vntol 10 uV.
+The fix is a maximum time step of 0.1 ns in the chip, thresh and calfail testbenches.
+The chip and calfail decks first also needed abstol at 1e-6 A, because at 1e-9 A the chip
+bench stopped at 2.0 us on the current of a bench fuse's ammeter, which in series with the
+1 Ohm intact fuse must settle to 1 nV where the node tolerance is 10 uV. The bench fuse
+now has no ammeter, and its current is read from its own source, so every deck keeps
+abstol at 1e-9 A (section "Simulation time"). Node voltages keep reltol 1e-3 and vntol
+10 uV.
 
 With the cap, the chip bench read both patterns at all five corners (extracted core), and
 calfail (slow, fast, sf) and the calibration run of thresh (slow, fast, sf and four

@@ -118,10 +118,11 @@ First review of the plan
      - medium
      - One power-up with a 100 ns ramp, the inverse pattern by switching the bench
        fuses, and no planted fault aimed at a chip row.
-     - ``chip`` at slow on one core. Still open after four recorded attempts: with the
+     - ``chip`` at slow on one core. Still open after seven recorded attempts: with the
        0.1 ns step cap of R3 the chip bench takes about 24 min at slow, short steps
-       only in the active windows of each cycle stopped at some corners, and 9% fewer
-       devices (W1) saved 10% (listed in ``signoff/pending`` as chip_slow_time).
+       only in the active windows of each cycle stopped at some corners, 9% fewer
+       devices (W1) saved 10%, and runs without the cap or with larger caps stopped at
+       some corner (R12; listed in ``signoff/pending`` as chip_slow_time).
 
 Second review of the plan
 -------------------------
@@ -209,9 +210,8 @@ stood in for the core.
      - high
      - A single failed Newton step at one of the circuit's fast regenerative events
        (level shifters, comparators, latches) left every retry singular. The chip,
-       thresh and calfail decks now cap every step at 0.1 ns, and the chip and calfail
-       decks settle currents to 1 uA (``doc/design_notes.rst``, section "Whole-chip
-       convergence", with what else was tried).
+       thresh and calfail decks now cap every step at 0.1 ns (``doc/design_notes.rst``,
+       section "Whole-chip convergence", with what else was tried).
      - ``chip``, ``thresh`` and ``calfail`` at every corner. Copies of the chip deck ran
        through at all five corners with the extracted core: 256 bits, 9 cycles, peak
        read current 42.6 to 64.1 uA.
@@ -350,3 +350,124 @@ while checking which view of the core each run simulates.
        lists the core's layout sweeps its extraction.
      - ``mismatch`` (rows thresh_mismatch and mismatch_extracted), ``thresh`` and
        ``model`` at every corner.
+
+Second review of the built design
+---------------------------------
+
+A clean clone of the landed design, signed off on both configurations, was run through
+``.ci/run``, its netlists and benches read, and a transient read of fuses near the
+thresholds run at five corners. R9 to R11 are taken up in the next round of work and
+stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The row and replica selects reached the read word lines through ``ROW_C &
+       wl_en``, and wl_en stayed high until PRE had risen. The routed controller
+       changes its outputs 0.37 ns after the edge at the fast Liberty, so the old word
+       line fell before PRE held the bitline and the new row's word line pulsed onto a
+       bitline that the last row may have charged. d_cosim's 2 ns delay hid it. The
+       core testbench with the old hf_phase and the controller's outputs at 0.4 ns gave
+       58.9 uA at typ against 49.2 uA at 2 ns.
+     - medium
+     - Each read select is set from the controller's row while T1 is high and holds
+       itself until the window closes, and the window takes the read enable latched at
+       T1. The word lines move only with T1 and PRE. d_cosim's delay is the flow's
+       fastest clock-to-output, 0.4 ns (``hf_ctrl_fast_outputs.rpt`` of ``make flow``).
+       Closed.
+     - ``core`` at the five corners, reading a 20 kOhm fuse and an intact one both ways
+       round at 0.4 ns and 2 ns (project row core_read_peak_fastctl, 37.5 to 63.9 uA);
+       ``tb/blocks/cosim.sp`` (order_ok, glitch_ok); ``chip`` at every corner.
+   * - R9
+     - The thresholds are DC, but a read decides at the latch edge. A transient read at
+       slow with margin high read a fuse of 1.65 R_ref as intact, a latched margin
+       ratio above 1.60.
+     - medium
+     - Open: taken up next (latched thresholds).
+     - None yet.
+   * - R10
+     - Calibration holds from power-up, so a die calibrated at 1.32 V and -40 C and read
+       at 1.08 V and 125 C fails a margin read of a 20 kOhm fuse.
+     - medium
+     - Open: taken up next (recalibration on request).
+     - None yet.
+   * - R11
+     - With the clock stopped high, hf_dly's divider, bias and comparators stay on,
+       about 45 uA.
+     - medium
+     - Open: taken up next (standby with the clock stopped high).
+     - None yet.
+   * - R12
+     - Standby at fast and 125 C is 3.90 uA against the 1 uA stretch row, and the chip
+       testbench takes 24 to 31 min a corner, so ``.ci/run`` took 51 to 55 min on 8
+       cores and about 340 CPU-minutes.
+     - medium
+     - The cost was profiled and its failing step followed iterate by iterate
+       (``doc/design_notes.rst``, section "Simulation time"). The step that needs the
+       0.1 ns cap is any step that holds a logic cascade started by an analog
+       threshold, which the kit's OSDI models, with no limiting, cannot recover from.
+       The bench fuse's ammeter, which forced abstol to 1 uA, is gone. Seven attempts
+       to run without the cap, or with a larger one, stopped at some corner. calfail
+       now runs 25 cycles in place of 33, and ``make sim`` runs one corner once. Open:
+       the cost stays on the pending list (chip_slow_time), and the standby part is
+       taken up next.
+     - ``chip`` at slow alone on one core; timed ``.ci/run``.
+
+Review of the held row selects
+------------------------------
+
+The change of R8 was reviewed by a reviewer who saw only the specification, the plan and
+a description of the change, and who worked each case at its worst corner by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - If the controller raised pre_off at the edge where rden falls after a read, PRE
+       could not rise, wl_on would stay high and rdenq would hold the last row's word
+       line and RDEN on with no precharge until T1, and S, the code and RDEN would then
+       switch while the cell conducts.
+     - high
+     - No change needed. The controller drops rden at the edge that leaves IDLE, raises
+       the row and wwl one edge later (PGM_RDEN_OFF) and pre_off one edge after that
+       (PGM_WWL_ON), so PRE rises at the first edge as at any end of a burst. The model
+       counts pre_off while its read-switch line is on as a program-order error.
+     - ``chip`` at every corner, whose program starts at the edge after the last
+       checkerboard read; ``logic`` (program-order errors).
+   * - H2
+     - The old word line now falls only after PRE has risen, so with T1 at its 12 ns
+       minimum, a 5.5 ns level shifter and a slow PRE edge, the last row's cell may still
+       conduct a little when the code latches switch at T1.
+     - medium
+     - T1 is 14.1 ns or later over the corners and crossings and PRE rises in about
+       2.8 ns (typ), so the old word line is near 0.3 V by T1 at slow. The peak read
+       current with the code changing at T1 in a burst on one row (margin read after a
+       normal one) stays under the limit at every corner.
+     - ``core`` at the five corners (reads at code, code, margin code and code, and the
+       programmed and intact rows in both orders): 37.5 to 63.9 uA.
+   * - H3
+     - An asynchronous reset with the clock stopped low in the middle of a read leaves the
+       selected word line, RDEN and the code on, because rdenq stays high in its closed
+       latch and wl_on stays high while the clock is low. A power-up with the clock low
+       and rdenq coming up high could do the same.
+     - low
+     - A rule of the datasheet: the clock must run while rst_n is low. The first edge
+       and T1 then clear every select, RDEN and the code. Taking the raw rden into the
+       window while the clock is low would clear the selects without the rule, but
+       stopped the core testbench at three corners (``doc/design_notes.rst``, section
+       "Row selects and the controller's clock-to-output"), so it was not kept.
+     - ``chip`` (the clock runs from power-up through reset); no bench stops the clock in
+       reset.

@@ -28,6 +28,14 @@ foreach {check delay} {setup max hold min} {
     puts "wrote $path"
 }
 
+# Write the earliest clock-to-output of every output, which sets d_cosim's delay
+set path [file join $reports hf_ctrl_${corner}_outputs.rpt]
+set channel [open $path w]
+puts $channel "hf_ctrl clock to output at $corner, derate 0.95 early and 1.05 late"
+close $channel
+report_checks -path_delay min -to [all_outputs] -group_path_count 40 -format end -digits 4 >> $path
+puts "wrote $path"
+
 # Count antenna violations and unrouted nets
 if {$corner eq "slow"} {
     set antenna_nets [check_antennas -report_file [file join $reports hf_ctrl_antenna.rpt]]

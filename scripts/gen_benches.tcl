@@ -163,7 +163,7 @@ proc control_block {stop prefix vectors} {
     set ammeters {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 8} {incr c} {
-            lappend ammeters "i(v.xtop.xarr.xf${r}_${c}.vam)"
+            lappend ammeters "@b.xtop.xarr.xf${r}_${c}.bprog\[i\]"
         }
     }
     set thin_nodes {xtop.s_rep xtop.s0}
@@ -181,9 +181,6 @@ proc control_block {stop prefix vectors} {
     }
     set lines [list "* save only what the figures use, to keep the run small" [card ".save [join $saved]"] ""]
 
-    lappend lines "* Currents settle to 1 uA: an ammeter in series with a 1 Ohm intact bench fuse cannot"
-    lappend lines "* settle to 1 nA while its nodes settle to 10 uV (doc/design_notes.rst, Whole-chip convergence)."
-    lappend lines ".option abstol=1e-6" ""
     lappend lines ".control" "set num_threads=1"
     lappend lines "* restore the usual time-step tolerance, which d_cosim would cut to 1, and keep every step"
     lappend lines "* at 0.1 ns or less, so that no step spans a latch or a level shifter flipping"
@@ -351,23 +348,22 @@ puts $channel "margin_read [expr {$cal_normal_edge + 1}]"
 close $channel
 puts "wrote tb/thresh_schedule.txt"
 
-# Calfail bench: reference shorted, then open, with reads requested after each calibration
+# Calfail bench: reference shorted, then open, with a read requested after each calibration
 # Each calibration raises ready eight edges after the first edge that follows its release.
-set calfail_reads 4
-set first_reads $pattern_start
-set first_check [expr {$first_reads + $calfail_reads}]
-set reset_again [expr {[edge $first_check] + 50}]
-set reference_switch [expr {$reset_again + 100}]
-set second_release [expr {$reset_again + 200}]
-set second_reads [expr {($second_release - $first_edge) / $period + 1 + 9}]
-set second_check [expr {$second_reads + $calfail_reads}]
-set calfail_checks [list shorted $first_check open $second_check]
-set calfail_requests {}
-foreach first [list $first_reads $second_reads] {
-    for {set row 0} {$row < $calfail_reads} {incr row} {
-        lappend calfail_requests [list [expr {$first + $row}] $row 0]
-    }
-}
+# The read comes at the next edge, and the flags are checked just before it. Rows 0 and 15
+# drive every address bit both ways.
+set calfail_rows {0 15}
+set first_request $pattern_start
+
+# Reset for one cycle between falling clock edges, and switch the reference halfway
+set reset_again [expr {[edge [expr {$first_request + 1}]] + 50}]
+set reference_switch [expr {$reset_again + 50}]
+set second_release [expr {$reset_again + 100}]
+set second_request [expr {($second_release - $first_edge) / $period + 1 + 9}]
+
+set calfail_checks [list shorted $first_request open $second_request]
+set calfail_windows [list $first_request [expr {$first_request + 1}] $second_request [expr {$second_request + 1}]]
+set calfail_requests [list [list $first_request [lindex $calfail_rows 0] 0] [list $second_request [lindex $calfail_rows 1] 0]]
 lassign [request_histories $calfail_requests] rd margin addr_changes
 array set addr $addr_changes
 set controls [list rst_n [history 0 [list $reset_release 1 $reset_again 0 $second_release 1]] rd [merge $rd] margin [merge $margin]]
@@ -377,7 +373,9 @@ for {set bit 0} {$bit < 4} {incr bit} {
 foreach name {pgm pcol0 pcol1 pcol2} {
     lappend controls $name [history 0 {}]
 }
-set calfail_cycles [expr {$second_check + 1}]
+
+# Run the clock to the end of the last read window and stop there
+set calfail_cycles [lindex $calfail_windows end]
 set calfail_stop [edge $calfail_cycles]
 set lines [common_deck "hayfuse calibration failure testbench" $calfail_cycles $controls $bench_levels]
 lappend lines "* bench fuses all intact; the reference shorted, then open"
@@ -400,8 +398,9 @@ puts $channel "first_edge $first_edge"
 foreach {name k} $calfail_checks {
     puts $channel "check $name $k"
 }
-puts $channel "window $first_reads $first_check"
-puts $channel "window $second_reads $second_check"
+foreach {first last} $calfail_windows {
+    puts $channel "window $first $last"
+}
 puts $channel "stop $calfail_stop"
 close $channel
 puts "wrote tb/calfail_schedule.txt"

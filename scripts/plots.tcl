@@ -163,11 +163,11 @@ if {[info exists run(chip)]} {
         "set xrange \[$from:$to\]" "unset xlabel" "set ylabel 'code'" "set yrange \[0:64\]" "set ytics 8"
     lappend lines "plot '$path' using (\$1*1e9):([join $trial +]) with steps linewidth 2 title 'code bus cb', \
         '' using (\$1*1e9):([join $final +]) with steps dashtype 2 title 'code\[5:0\]'"
-    lappend lines "set ylabel 'V, offset'" "set autoscale y" "set ytics autofreq" "set xlabel 'time (ns)'"
+    lappend lines "set ylabel 'V, traces offset by 1.5 V each'" "set autoscale y" "set ytics autofreq" "set xlabel 'time (ns)'"
     lappend lines "plot '$path' using (\$1*1e9):(\$[column $data v(clk)]) with lines title 'clk', \
-        '' using (\$1*1e9):(\$[column $data v(q_rep)]+1.5) with lines title 'Q_REP', \
-        '' using (\$1*1e9):(\$[column $data v(ready)]+3) with lines title 'ready', \
-        '' using (\$1*1e9):(\$[column $data v(rst_n)]+4.5) with lines title 'rst_n'"
+        '' using (\$1*1e9):(\$[column $data v(q_rep)]+1.5) with lines title 'Q_REP, +1.5 V', \
+        '' using (\$1*1e9):(\$[column $data v(ready)]+3) with lines title 'ready, +3 V', \
+        '' using (\$1*1e9):(\$[column $data v(rst_n)]+4.5) with lines title 'rst_n, +4.5 V'"
     lappend lines "unset multiplot"
     lappend plans $png $lines
 }

@@ -53,7 +53,7 @@ proc edge {k} {
     return [expr {$first_edge + $k * $period}]
 }
 
-# Check both flags once each calibration has had its 16 cycles
+# Check both flags just before each calibration's read request is taken
 set raised 1
 foreach {name k} $checks {
     set t [expr {[edge $k] - 1e-9}]

@@ -56,14 +56,15 @@ proc column_loads {} {
     for {set r 1} {$r < $rows} {incr r} {
         append text "xfr$r blr$r fnr$r 0 hf_fuse\nxqr$r fnr$r 0 0 0 hf_cellfet\n"
     }
-    append text "\n* column 0, intact fuse in row 0\n"
+    append text "\n* column 0, intact fuse in row 0, 20 kOhm programmed bench fuse in row 1\n"
     set previous bl0
     for {set r 0} {$r < $rows} {incr r} {
         append text "rb$r $previous bl0_$r 0.3\ncb$r bl0_$r 0 18f\n"
         set previous bl0_$r
     }
     append text "vam0 bl0_0 bl0m 0\nxf0 bl0m fn0 0 hf_fuse\nxq0 fn0 0 rwl0 0 hf_cellfet\n"
-    for {set r 1} {$r < $rows} {incr r} {
+    append text "xf1 bl0_1 fp1 0 hf_fuse\nrprog1 fp1 fn1 20k\nxq1 fn1 0 rwl1 0 hf_cellfet\n"
+    for {set r 2} {$r < $rows} {incr r} {
         append text "xf$r bl0_$r fn$r 0 hf_fuse\nxq$r fn$r 0 0 0 hf_cellfet\n"
     }
     return $text
@@ -118,6 +119,7 @@ vsaen saen_b 0 0
 vrden rden 0 $vpp
 vrwl rwl_rep 0 $vpp
 vrwl0 rwl0 0 0
+vrwl1 rwl1 0 0
 xpre_rep bl_rep 0 0 hf_pre
 xpsw_rep vpp vpp bl_rep hf_psw
 xpre0 bl0 0 0 hf_pre
@@ -164,20 +166,34 @@ if {$code > 63} {
 set margin_code [expr {(2 * $code) / 3}]
 puts "core: replica code $code, margin code $margin_code"
 
-# Build the read schedule: idle, three reads of row 0 (code, code, margin), one more at code, idle
-set plan [list {0 0 0} {0 0 0} [list 1 1 $code] [list 1 1 $code] [list 1 1 $margin_code] [list 1 1 $code] {0 0 0} {0 0 0}]
+# Take the controller's fastest clock-to-output from its d_cosim model
+set cosim [hfmeas::read_text [file join $root tb hf_ctrl_cosim.spice]]
+if {![regexp -line {^\.model\s+ctrl_rtl\s+d_cosim\s.*\mdelay=(\S+)n\s*$} $cosim -> fast_delay]
+        || ![string is double -strict $fast_delay] || $fast_delay <= 0 || $fast_delay >= 10} {
+    puts stderr "core: no clock-to-output in ns found in tb/hf_ctrl_cosim.spice"
+    exit 1
+}
+set delays [list fast $fast_delay 2ns 2.0]
+
+# Build the read schedule as {read row code}, one step a cycle
+# Four reads of the intact row 0 (code, code, margin, code) are followed by the programmed
+# row 1 and row 0 again, so a read follows each row in both orders.
+set plan [list {0 0 0} {0 0 0} [list 1 0 $code] [list 1 0 $code] [list 1 0 $margin_code] \
+    [list 1 0 $code] [list 1 1 $code] [list 1 0 $code] {0 0 0}]
 set cycles [llength $plan]
 set stop [expr {$first_edge + $cycles * $period}]
+set first_read 2
+set expected {0 0 0 0 1 0}
 
-# Return a PWL source of one controller output, changing 2.5 ns after each edge
-proc controller_pwl {name values} {
+# Return a PWL source of one controller output, changing delay ns after each edge
+proc controller_pwl {name values delay} {
     global first_edge period vdd
     set points [list 0 [expr {[lindex $values 0] ? $vdd : 0}]]
     set level [lindex $values 0]
     set k 0
     foreach value $values {
         if {$value != $level} {
-            set t [expr {$first_edge + $k * $period + 2.5}]
+            set t [expr {$first_edge + $k * $period + $delay}]
             lappend points ${t}n [expr {$level ? $vdd : 0}] [expr {$t + 0.5}]n [expr {$value ? $vdd : 0}]
             set level $value
         }
@@ -187,58 +203,42 @@ proc controller_pwl {name values} {
     return "v$name ${name}_src 0 pwl([join $points])\nr$name ${name}_src $name 1k\nc$name $name 0 5f\n"
 }
 
-set deck [head "core read cycles at code $code"]
-append deck "\n* clock, 10 MHz, from a kit buffer\n"
+# Write the circuit of the read cycles, all but the controller's outputs
+set circuit "\n* clock, 10 MHz, from a kit buffer\n"
 set points {0 0}
 for {set k 0} {$k <= $cycles} {incr k} {
     set rise [expr {$first_edge + $k * $period}]
     lappend points [expr {$rise - 0.25}]n 0 [expr {$rise + 0.25}]n $vdd [expr {$rise + 49.75}]n $vdd [expr {$rise + 50.25}]n 0
 }
-append deck "vclk clk_src 0 pwl([join $points])\nrclk clk_src clk_in 100\nxclk clk clk_in vdd 0 sg13g2_buf_4\n"
+append circuit "vclk clk_src 0 pwl([join $points])\nrclk clk_src clk_in 100\nxclk clk clk_in vdd 0 sg13g2_buf_4\n"
 
-append deck "\n* controller outputs\n"
-set rden {}
-set rows0 {}
-for {set bit 0} {$bit < 6} {incr bit} {
-    set cb($bit) {}
-}
-foreach step $plan {
-    lassign $step read row value
-    lappend rden $read
-    lappend rows0 $row
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend cb($bit) [expr {($value >> $bit) & 1}]
-    }
-}
-append deck [controller_pwl rden_c $rden]
-append deck [controller_pwl row_c0 $rows0]
-for {set bit 0} {$bit < 6} {incr bit} {
-    append deck [controller_pwl cb_c$bit $cb($bit)]
-}
-append deck "vlow low 0 0\n"
+append circuit "\nvlow low 0 0\n"
 
 # Read-phase logic and delay taps as in hf_top, with the other rows and columns tied low
-set nets [hfdeck::tie [concat {rep_c wwl_c preoff_c} [hfdeck::group row_c 1 15] [hfdeck::group psel_c 0 7]] low]
-for {set r 1} {$r < 16} {incr r} {
+set nets [hfdeck::tie [concat {rep_c wwl_c preoff_c} [hfdeck::group row_c 2 15] [hfdeck::group psel_c 0 7]] low]
+for {set r 2} {$r < 16} {incr r} {
     dict set nets rwl_in$r rwl_in_unused$r
 }
-append deck "\n* read phases\n" [hfdeck::phase $nets]
+append circuit "\n* read phases\n" [hfdeck::phase $nets]
 
-append deck "
+append circuit "
 * word-line and read-switch drivers
 xls0 rwl_in0 rwl_ls0 vdd vpp 0 hf_ls
 xslew0 rwl_ls0 rwl0 0 hf_slew
+xls1 rwl_in1 rwl_ls1 vdd vpp 0 hf_ls
+xslew1 rwl_ls1 rwl1 0 hf_slew
 xlsrep rwlrep_in rwl_lsrep vdd vpp 0 hf_ls
 xslewrep rwl_lsrep rwl_rep 0 hf_slew
 xlsrden rden_in rden vdd vpp 0 hf_ls
 cwl0 rwl0 0 100f
+cwl1 rwl1 0 100f
 cwlrep rwl_rep 0 100f
 "
 for {set k 1} {$k < 8} {incr k} {
-    append deck "xwd$k 0 0 rwl0 0 hf_cellfet\nxwdr$k 0 0 rwl_rep 0 hf_cellfet\n"
+    append circuit "xwd$k 0 0 rwl0 0 hf_cellfet\nxwe$k 0 0 rwl1 0 hf_cellfet\nxwdr$k 0 0 rwl_rep 0 hf_cellfet\n"
 }
 
-append deck "
+append circuit "
 * the core, its precharge and program switches, and the S wire estimates
 xcore bl_rep bl0 s_rep s0 rden srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 q_rep dout0 vdd 0 hf_core
 xpre_rep bl_rep pre 0 hf_pre
@@ -249,42 +249,102 @@ xpsw0 vpp vpp bl0 hf_psw
 * the other seven columns' loads on the shared drivers
 "
 for {set c 1} {$c < 8} {incr c} {
-    append deck "xpl$c blx$c pre 0 hf_pre\nxrl$c blx$c rden sx$c 0 hf_rsw\nxul$c vdd sx$c pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 hf_pullup\nxsl$c sx$c srst saen_b dx$c vdd 0 hf_sense\ncsx$c sx$c 0 30f\n"
-    append deck "xfl$c blx$c fnx$c 0 hf_fuse\nxql$c fnx$c 0 0 0 hf_cellfet\ncblx$c blx$c 0 0.29p\n"
+    append circuit "xpl$c blx$c pre 0 hf_pre\nxrl$c blx$c rden sx$c 0 hf_rsw\nxul$c vdd sx$c pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 hf_pullup\nxsl$c sx$c srst saen_b dx$c vdd 0 hf_sense\ncsx$c sx$c 0 30f\n"
+    append circuit "xfl$c blx$c fnx$c 0 hf_fuse\nxql$c fnx$c 0 0 0 hf_cellfet\ncblx$c blx$c 0 0.29p\n"
 }
-append deck [column_loads]
-append deck "
+append circuit [column_loads]
+append circuit "
 * output loads, a kit gate each
 xqrep q_rep_b q_rep vdd 0 sg13g2_inv_1
 xq0 dout0_b dout0 vdd 0 sg13g2_inv_1
+"
 
+# Split the schedule into one level list for each controller output
+set rden {}
+set rows0 {}
+set rows1 {}
+for {set bit 0} {$bit < 6} {incr bit} {
+    set cb($bit) {}
+}
+foreach step $plan {
+    lassign $step read row value
+    lappend rden $read
+    lappend rows0 [expr {$read && $row == 0}]
+    lappend rows1 [expr {$read && $row == 1}]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend cb($bit) [expr {($value >> $bit) & 1}]
+    }
+}
+
+# Write the read-cycle deck with the controller's outputs delay ns after each edge
+proc read_deck {delay data} {
+    global code circuit rden rows0 rows1 cb stop
+    set deck [head "core read cycles at code $code, controller outputs $delay ns after each edge"]
+    append deck "\n* controller outputs\n"
+    append deck [controller_pwl rden_c $rden $delay]
+    append deck [controller_pwl row_c0 $rows0 $delay]
+    append deck [controller_pwl row_c1 $rows1 $delay]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append deck [controller_pwl cb_c$bit $cb($bit) $delay]
+    }
+    append deck $circuit "
 .control
 set num_threads=1
 tran 0.1n ${stop}n 0 0.5n
 let ifuse = i(vam0)
 set wr_singlescale
 set wr_vecnames
-wrdata [file join $folder tran fuse.dat] ifuse v(dout0) v(rwl0) v(pre) v(clk) v(bl0) v(s0)
+wrdata $data ifuse v(dout0) v(rwl0) v(rwl1) v(pre) v(clk) v(bl0) v(s0)
 .endc
 .end
 "
-run tran $deck
-
-# Peak fuse current over the whole read cycles, from the first read's edge to the end
-set data [hfmeas::read_wrdata [file join $folder tran fuse.dat]]
-set t0 [expr {($first_edge + 2 * $period) * 1e-9}]
-set t1 [expr {($stop - 1) * 1e-9}]
-set peak [hfmeas::peak [dict get $data time] [dict get $data ifuse] $t0 $t1]
-
-# Check that every read of the intact fuse returned '0'
-set zeros 0
-for {set k 3} {$k <= 6} {incr k} {
-    set t [expr {($first_edge + $k * $period - 2) * 1e-9}]
-    if {[hfmeas::bit [hfmeas::sample [dict get $data time] [dict get $data v(dout0)] $t] $vdd] eq "0"} {
-        incr zeros
-    }
+    return $deck
 }
-puts "core: intact fuse read as '0' in $zeros of 4 reads"
-puts "read_peak_ua = [format %.3f [expr {$peak * 1e6}]]"
+
+# Run the read cycles at each controller timing, the fastest in tran/
+set peaks {}
+set zeros 0
+set ones 0
+set wrong 0
+foreach {label delay} $delays {
+    set name [expr {$label eq "fast" ? "tran" : "tran_$label"}]
+    set data [file join $folder $name fuse.dat]
+    run $name [read_deck $delay $data]
+    set wave [hfmeas::read_wrdata $data]
+
+    # Take the peak fuse current from the first read's edge to the end
+    set t0 [expr {($first_edge + $first_read * $period) * 1e-9}]
+    set t1 [expr {($stop - 1) * 1e-9}]
+    set peak [hfmeas::peak [dict get $wave time] [dict get $wave ifuse] $t0 $t1]
+    dict set peaks $label $peak
+
+    # Read each latched bit 2 ns before the edge that ends its cycle
+    set bits {}
+    for {set k $first_read} {$k < $cycles - 1} {incr k} {
+        set t [expr {($first_edge + ($k + 1) * $period - 2) * 1e-9}]
+        lappend bits [hfmeas::bit [hfmeas::sample [dict get $wave time] [dict get $wave v(dout0)] $t] $vdd]
+    }
+    foreach want $expected got $bits {
+        if {$got ne $want} {
+            incr wrong
+        } elseif {$want} {
+            incr ones
+        } else {
+            incr zeros
+        }
+    }
+    puts "core: outputs $delay ns after the edge, peak [format %.3f [expr {$peak * 1e6}]] uA, read $bits for $expected"
+}
+
+set reads [expr {[llength $delays] / 2 * [llength $expected]}]
+puts "core: intact fuse read as '0' and programmed fuse as '1' in [expr {$reads - $wrong}] of $reads reads"
+puts "read_peak_ua = [format %.3f [expr {[hfmeas::worst [dict values $peaks]] * 1e6}]]"
+puts "read_peak_fastctl_ua = [format %.3f [expr {[dict get $peaks fast] * 1e6}]]"
+puts "read_peak_2ns_ua = [format %.3f [expr {[dict get $peaks 2ns] * 1e6}]]"
 puts "code = $code"
 puts "zeros_read = $zeros"
+puts "ones_read = $ones"
+if {$wrong} {
+    puts stderr "core: $wrong of $reads reads returned the wrong bit"
+    exit 1
+}

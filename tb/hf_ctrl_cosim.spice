@@ -23,7 +23,8 @@ actrl [ d_clk d_rst_n d_rd d_addr3 d_addr2 d_addr1 d_addr0 d_margin d_pgm d_pcol
 + d_row11 d_row10 d_row9 d_row8 d_row7 d_row6 d_row5 d_row4 d_row3 d_row2 d_row1 d_row0
 + d_rep d_rden d_wwl d_preoff d_psel7 d_psel6 d_psel5 d_psel4 d_psel3 d_psel2 d_psel1
 + d_psel0 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 ] ctrl_rtl
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hf_ctrl.vvp"] delay=2n
+* delay: fastest clock-to-output of routed hf_ctrl, fast Liberty, OpenSTA (doc/design_notes.rst)
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hf_ctrl.vvp"] delay=0.4n
 
 * Outputs to analog
 aout [ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_ready

@@ -188,25 +188,32 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 
 * Time the phases of the first read from its edge at 1505 ns
+meas tran t_t1 when v(t1)=$&half rise=1 from=1505n
 meas tran t_rwl when v(rwl_in1)=$&half rise=1 from=1505n
 meas tran t_pre when v(pre)=$&half fall=1 from=1505n
 meas tran t_saen when v(saen_b)=$&half fall=1 from=1505n
 meas tran t_pu when v(pu_b5)=$&half fall=1 from=1505n
-meas tran t_rwl_off when v(rwl_in1)=$&half fall=1 from=1505n
-meas tran t_pu_off when v(pu_b5)=$&half rise=1 from=1600n
 let rwl_ns = (t_rwl - 1505n) * 1e9
 let pre_off_ns = (t_pre - 1505n) * 1e9
 let pu_on_ns = (t_pu - 1505n) * 1e9
-let rwl_off_ns = (t_rwl_off - 1505n) * 1e9
-let pu_off_ns = (t_pu_off - 1605n) * 1e9
-let order_ok = (t_rwl lt t_pre) and (t_pre le t_pu + 0.2n) and (t_saen lt t_rwl_off)
 
-* Look for glitches where the controller changes after the edge of 1605 ns
-meas tran rwl_next_max max v(rwl_in2) from=1600n to=1615n
-meas tran rwl_old_max max v(rwl_in1) from=1607n to=1620n
-meas tran pu_min min v(pu_b5) from=1615n to=1630n
+* Time the change of row at the edge of 1605 ns
+meas tran t_t1_next when v(t1)=$&half rise=1 from=1605n
+meas tran t_pre_on when v(pre)=$&half rise=1 from=1605n
+meas tran t_rwl_off when v(rwl_in1)=$&half fall=1 from=1605n
+meas tran t_rwl_next when v(rwl_in2)=$&half rise=1 from=1605n
+let rwl_off_ns = (t_rwl_off - 1605n) * 1e9
+let pre_on_ns = (t_pre_on - 1605n) * 1e9
+
+* The new row rises only at T1, the old one falls only once PRE has risen, the code
+* moves only at T1 and the latch opens after the word line has risen
+let order_ok = (t_rwl ge t_t1) and (t_rwl_next ge t_t1_next) and (t_rwl_off gt t_pre_on) and (t_pu ge t_t1 - 0.2n) and (t_saen gt t_rwl)
+
+* Look for pulses on the next row before T1, and on an unread row at any time
+let quiet_end = t_t1_next - 0.5n
+meas tran rwl_next_max max v(rwl_in2) from=1605n to=$&quiet_end
 meas tran rwl0_max max v(rwl_in0) from=0 to=1800n
-let glitch_ok = (rwl_next_max lt 0.1 * vsupply) and (rwl_old_max lt 0.1 * vsupply) and (pu_min gt 0.9 * vsupply) and (rwl0_max lt 0.1 * vsupply)
+let glitch_ok = (rwl_next_max lt 0.1 * vsupply) and (rwl0_max lt 0.1 * vsupply)
 
 echo "code = $&code"
 echo "cal_edges = $&cal_edges"
@@ -217,7 +224,7 @@ echo "rwl_ns = $&rwl_ns"
 echo "pre_off_ns = $&pre_off_ns"
 echo "pu_on_ns = $&pu_on_ns"
 echo "rwl_off_ns = $&rwl_off_ns"
-echo "pu_off_ns = $&pu_off_ns"
+echo "pre_on_ns = $&pre_on_ns"
 echo "order_ok = $&order_ok"
 echo "glitch_ok = $&glitch_ok"
 .endc

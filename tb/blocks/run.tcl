@@ -137,7 +137,19 @@ foreach corner [lrange $argv 1 end] {
         # Write the deck: title, corner models, leaf cells, then the body
         set lines [concat [list [lindex $body 0]] $header $cells]
         foreach line [lrange $body 1 end] {
-            lappend lines [string map [list {$ROOT} $root] $line]
+            if {[regexp {^\.include \$ROOT/(\S+)$} $line -> path]} {
+                # Inline a level of the project, so a $ROOT inside it is expanded too
+                set source [open [file join $root $path] r]
+                set text [read $source]
+                close $source
+                lappend lines "* $path" [string map [list {$ROOT/build/rtl/hf_ctrl.vvp} hf_ctrl.vvp {$ROOT} $root] $text]
+            } else {
+                lappend lines [string map [list {$ROOT} $root] $line]
+            }
+        }
+        # Copy the controller image under a bare name, because ngspice lower-cases quoted paths
+        if {[string first hf_ctrl.vvp [join $lines]] >= 0} {
+            file copy -force [file join $root build rtl hf_ctrl.vvp] [file join $folder hf_ctrl.vvp]
         }
         set channel [open [file join $folder run.sp] w]
         puts $channel [join $lines "\n"]
@@ -150,7 +162,11 @@ foreach corner [lrange $argv 1 end] {
     set log [read $channel]
     close $channel
     foreach line [split $log "\n"] {
-        if {[regexp {^\s*\w+\s+=\s+\S} $line] || [regexp -nocase {error|failed|too small|aborted} $line]} {
+        if {[regexp -nocase {mismatched xspice} $line]} {
+            # d_cosim loaded no controller
+            set failed 1
+        }
+        if {[regexp {^\s*\w+\s+=\s+\S} $line] || [regexp -nocase {error|failed|too small|aborted|mismatched} $line]} {
             puts "  [string trim $line]"
         }
     }

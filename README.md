@@ -120,6 +120,12 @@ bit at one corner, and plot it into `runs/sim-CORNER/`:
 
     make sim CORNER=typ
 
+The chip testbench runs once, at the corner's own supply and temperature (`signoff sim
+... --at temp=T`), in `build/signoff/hayfuse.sim.chip/spec/chip/CORNER_temp_T.0/`.
+Without `--at`, the standby row's 125 C would add a second run. The standby current
+that `make sim CORNER=fast` prints is therefore at -40 C, and the row itself is judged
+by `make check`.
+
 Build everything from source, run the tests and sign off every configuration in
 `signoff/` (this is the test command that CI runs):
 
@@ -130,7 +136,7 @@ Build everything from source, run the tests and sign off every configuration in
 | Target | What it does |
 |---|---|
 | `schem` | Regenerates the array netlists and the chip-level decks |
-| `sim CORNER=...` | The chip testbench at one corner (typ, slow, fast, sf, fs) and its plots |
+| `sim CORNER=...` | One run of the chip testbench at one corner (typ, slow, fast, sf, fs) and its plots |
 | `rtl` | Compiles hf_ctrl for d_cosim into `build/rtl/` |
 | `test` | The measurement and controller tests, ending in `N passed, N failed` |
 | `layout` | Draws the core with Magic into `build/layout/hf_core.gds` |
