@@ -43,6 +43,7 @@ not yet built are listed in `signoff/pending`.
 | cal_cycles | 1 to 16 cycles | 9 | all five | `chip` | extracted core |
 | read_peak: intact 200 Ohm fuse | at most 100 uA | 64.1 uA | fast | `chip` | extracted core |
 | core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
+| core_read_peak_fastctl (project row): the core alone, controller outputs 0.4 ns after the edge | at most 100 uA | 63.9 uA | fast | `core` (`signoff/core.toml`) | extracted core |
 | read_supply | at most 1.2 mA | 0.467 mA | typ | `chip` | extracted core |
 | standby (stretch) | at most 1 uA | 3.90 uA, missed | fast, 125 C | `chip` | extracted core |
 | thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core |
@@ -85,9 +86,17 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 `doc/design_notes.rst`.
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
-"Timestep too small" (`doc/design_notes.rst`), and takes about 28 minutes a corner, so
-`make check` takes about 50 minutes on 8 cores. That misses the 10 minutes a corner and
-30 minutes for the whole check that the design review set, and stands on the pending list.
+"Timestep too small", and took 30.8 minutes at slow alone on one core, so `make check`
+takes about 55 minutes on 8 cores. That misses the 10 minutes a corner and 30 minutes for
+the whole check that the design review set, and stands on the pending list. Runs without
+the cap, or with a larger one, stopped at some corner at a cascade of logic that an
+analog threshold starts inside one time step (`doc/design_notes.rst`, section
+"Simulation time").
+
+In the chip, calfail, thresh and model benches the controller runs in d_cosim with its
+outputs 0.4 ns after the clock edge, the earliest clock-to-output of the routed
+controller at the fast Liberty (`hf_ctrl_fast_outputs.rpt` of `make flow`). The core
+bench reads at that timing and at 2 ns.
 
 ## Blocks
 
