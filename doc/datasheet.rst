@@ -287,7 +287,7 @@ from a DC sweep of a bench fuse on column 0 of the extracted core at that code.
 
    The six trial codes on the controller's code bus and the replica's decision (Q_REP),
    from the chip testbench (``tb/chip.sp``) at typ with the extracted core, in the
-   clean-clone ``make check`` of 2026-12-23 (``make plots``).
+   clean-clone ``make check`` of 2026-12-24 (``make plots``).
 
 .. figure:: hf_threshold_code.png
 
@@ -383,7 +383,7 @@ and the controller's clock-to-output").
 
    One cycle of a burst of reads of an intact fuse in column 0, from the core testbench
    (``tb/core.tcl``) at typ with the extracted core and the code that the replica selects
-   (33), in the clean-clone ``make check`` of 2026-12-23 (``make plots``).
+   (33), in the clean-clone ``make check`` of 2026-12-24 (``make plots``).
 
 Programming
 -----------
@@ -418,7 +418,7 @@ edges. If pgm falls before P3, the sequence unwinds without a pulse.
 
    A 1 us pulse into cell (15, 7), the farthest from the program supply, from the program
    testbench (``tb/program.sp``) at slow, schematic, with its estimated wiring of 15 Ohm.
-   The fuse is held intact at 200 Ohm. From the clean-clone ``make check`` of 2026-12-23
+   The fuse is held intact at 200 Ohm. From the clean-clone ``make check`` of 2026-12-24
    (``make plots``).
 
 Integration rules
@@ -435,7 +435,7 @@ Integration rules
 Results
 -------
 
-These figures come from ``make check`` on a clean clone on 2026-12-23 (``signoff run`` on
+These figures come from ``make check`` on a clean clone on 2026-12-24 (``signoff run`` on
 ``signoff/hayfuse.toml`` and ``signoff/core.toml``, 8 cores). In the chip, calfail,
 core, thresh, model and mismatch runs the core (replica and column 0) is the drawn and
 extracted layout, and every other block is its schematic. The program, powerup and
@@ -501,29 +501,29 @@ hf_core and no other definition of it, so the views below are taken from the net
    * - Peak read current, intact fuse
      - 100 uA
      - 42.6 uA (slow)
-     - 49.4 uA
-     - 64.1 uA (fast)
+     - 49.5 uA
+     - 64.5 uA (fast)
      - ``chip``
      - extracted core
    * - Peak read current, core alone at the replica's code
      - 100 uA
-     - 37.4 uA (slow)
-     - 49.2 uA
-     - 63.7 uA (fast)
+     - 37.5 uA (slow)
+     - 49.3 uA
+     - 63.9 uA (fast)
      - ``core``
      - extracted core
    * - Read supply current
      - 1.2 mA at typical
      - 0.379 mA (slow)
-     - 0.467 mA
-     - 0.577 mA (fast)
+     - 0.468 mA
+     - 0.578 mA (fast)
      - ``chip``
      - extracted core
    * - Standby current
      - stretch, 1 uA at fast and 125 C
-     - 0.009 uA (sf)
-     - 0.026 uA
-     - 3.90 uA (fast, 125 C), missed
+     - 0.011 uA (sf)
+     - 0.028 uA
+     - 3.81 uA (fast, 125 C), missed
      - ``chip``
      - extracted core
    * - Largest voltage on a thin-oxide device
@@ -558,7 +558,7 @@ hf_core and no other definition of it, so the views below are taken from the net
      - under 1 uA
      - 0.044 uA (slow)
      - 0.075 uA
-     - 0.095 uA (fast)
+     - 0.094 uA (fast)
      - ``powerup``
      - schematic
    * - Peak read current after a VDD step (calibrated at 1.08 V, read at 1.32 V)

@@ -43,38 +43,38 @@ xpre0 bl0 pre 0 hf_pre
 xpsw0 vpp psel_b0 bl0 hf_psw
 
 .options method=gear reltol=1e-4
-.save i(v.xarr.xf0_0.vam) i(v.xarr.xf0_1.vam) i(v.xarr.xf0_2.vam) i(v.xarr.xf0_3.vam)
-+ i(v.xarr.xf0_4.vam) i(v.xarr.xf0_5.vam) i(v.xarr.xf0_6.vam) i(v.xarr.xf0_7.vam)
-+ i(v.xarr.xf1_0.vam) i(v.xarr.xf1_1.vam) i(v.xarr.xf1_2.vam) i(v.xarr.xf1_3.vam)
-+ i(v.xarr.xf1_4.vam) i(v.xarr.xf1_5.vam) i(v.xarr.xf1_6.vam) i(v.xarr.xf1_7.vam)
-+ i(v.xarr.xf2_0.vam) i(v.xarr.xf2_1.vam) i(v.xarr.xf2_2.vam) i(v.xarr.xf2_3.vam)
-+ i(v.xarr.xf2_4.vam) i(v.xarr.xf2_5.vam) i(v.xarr.xf2_6.vam) i(v.xarr.xf2_7.vam)
-+ i(v.xarr.xf3_0.vam) i(v.xarr.xf3_1.vam) i(v.xarr.xf3_2.vam) i(v.xarr.xf3_3.vam)
-+ i(v.xarr.xf3_4.vam) i(v.xarr.xf3_5.vam) i(v.xarr.xf3_6.vam) i(v.xarr.xf3_7.vam)
-+ i(v.xarr.xf4_0.vam) i(v.xarr.xf4_1.vam) i(v.xarr.xf4_2.vam) i(v.xarr.xf4_3.vam)
-+ i(v.xarr.xf4_4.vam) i(v.xarr.xf4_5.vam) i(v.xarr.xf4_6.vam) i(v.xarr.xf4_7.vam)
-+ i(v.xarr.xf5_0.vam) i(v.xarr.xf5_1.vam) i(v.xarr.xf5_2.vam) i(v.xarr.xf5_3.vam)
-+ i(v.xarr.xf5_4.vam) i(v.xarr.xf5_5.vam) i(v.xarr.xf5_6.vam) i(v.xarr.xf5_7.vam)
-+ i(v.xarr.xf6_0.vam) i(v.xarr.xf6_1.vam) i(v.xarr.xf6_2.vam) i(v.xarr.xf6_3.vam)
-+ i(v.xarr.xf6_4.vam) i(v.xarr.xf6_5.vam) i(v.xarr.xf6_6.vam) i(v.xarr.xf6_7.vam)
-+ i(v.xarr.xf7_0.vam) i(v.xarr.xf7_1.vam) i(v.xarr.xf7_2.vam) i(v.xarr.xf7_3.vam)
-+ i(v.xarr.xf7_4.vam) i(v.xarr.xf7_5.vam) i(v.xarr.xf7_6.vam) i(v.xarr.xf7_7.vam)
-+ i(v.xarr.xf8_0.vam) i(v.xarr.xf8_1.vam) i(v.xarr.xf8_2.vam) i(v.xarr.xf8_3.vam)
-+ i(v.xarr.xf8_4.vam) i(v.xarr.xf8_5.vam) i(v.xarr.xf8_6.vam) i(v.xarr.xf8_7.vam)
-+ i(v.xarr.xf9_0.vam) i(v.xarr.xf9_1.vam) i(v.xarr.xf9_2.vam) i(v.xarr.xf9_3.vam)
-+ i(v.xarr.xf9_4.vam) i(v.xarr.xf9_5.vam) i(v.xarr.xf9_6.vam) i(v.xarr.xf9_7.vam)
-+ i(v.xarr.xf10_0.vam) i(v.xarr.xf10_1.vam) i(v.xarr.xf10_2.vam) i(v.xarr.xf10_3.vam)
-+ i(v.xarr.xf10_4.vam) i(v.xarr.xf10_5.vam) i(v.xarr.xf10_6.vam) i(v.xarr.xf10_7.vam)
-+ i(v.xarr.xf11_0.vam) i(v.xarr.xf11_1.vam) i(v.xarr.xf11_2.vam) i(v.xarr.xf11_3.vam)
-+ i(v.xarr.xf11_4.vam) i(v.xarr.xf11_5.vam) i(v.xarr.xf11_6.vam) i(v.xarr.xf11_7.vam)
-+ i(v.xarr.xf12_0.vam) i(v.xarr.xf12_1.vam) i(v.xarr.xf12_2.vam) i(v.xarr.xf12_3.vam)
-+ i(v.xarr.xf12_4.vam) i(v.xarr.xf12_5.vam) i(v.xarr.xf12_6.vam) i(v.xarr.xf12_7.vam)
-+ i(v.xarr.xf13_0.vam) i(v.xarr.xf13_1.vam) i(v.xarr.xf13_2.vam) i(v.xarr.xf13_3.vam)
-+ i(v.xarr.xf13_4.vam) i(v.xarr.xf13_5.vam) i(v.xarr.xf13_6.vam) i(v.xarr.xf13_7.vam)
-+ i(v.xarr.xf14_0.vam) i(v.xarr.xf14_1.vam) i(v.xarr.xf14_2.vam) i(v.xarr.xf14_3.vam)
-+ i(v.xarr.xf14_4.vam) i(v.xarr.xf14_5.vam) i(v.xarr.xf14_6.vam) i(v.xarr.xf14_7.vam)
-+ i(v.xarr.xf15_0.vam) i(v.xarr.xf15_1.vam) i(v.xarr.xf15_2.vam) i(v.xarr.xf15_3.vam)
-+ i(v.xarr.xf15_4.vam) i(v.xarr.xf15_5.vam) i(v.xarr.xf15_6.vam) i(v.xarr.xf15_7.vam)
+.save @b.xarr.xf0_0.bprog[i] @b.xarr.xf0_1.bprog[i] @b.xarr.xf0_2.bprog[i] @b.xarr.xf0_3.bprog[i]
++ @b.xarr.xf0_4.bprog[i] @b.xarr.xf0_5.bprog[i] @b.xarr.xf0_6.bprog[i] @b.xarr.xf0_7.bprog[i]
++ @b.xarr.xf1_0.bprog[i] @b.xarr.xf1_1.bprog[i] @b.xarr.xf1_2.bprog[i] @b.xarr.xf1_3.bprog[i]
++ @b.xarr.xf1_4.bprog[i] @b.xarr.xf1_5.bprog[i] @b.xarr.xf1_6.bprog[i] @b.xarr.xf1_7.bprog[i]
++ @b.xarr.xf2_0.bprog[i] @b.xarr.xf2_1.bprog[i] @b.xarr.xf2_2.bprog[i] @b.xarr.xf2_3.bprog[i]
++ @b.xarr.xf2_4.bprog[i] @b.xarr.xf2_5.bprog[i] @b.xarr.xf2_6.bprog[i] @b.xarr.xf2_7.bprog[i]
++ @b.xarr.xf3_0.bprog[i] @b.xarr.xf3_1.bprog[i] @b.xarr.xf3_2.bprog[i] @b.xarr.xf3_3.bprog[i]
++ @b.xarr.xf3_4.bprog[i] @b.xarr.xf3_5.bprog[i] @b.xarr.xf3_6.bprog[i] @b.xarr.xf3_7.bprog[i]
++ @b.xarr.xf4_0.bprog[i] @b.xarr.xf4_1.bprog[i] @b.xarr.xf4_2.bprog[i] @b.xarr.xf4_3.bprog[i]
++ @b.xarr.xf4_4.bprog[i] @b.xarr.xf4_5.bprog[i] @b.xarr.xf4_6.bprog[i] @b.xarr.xf4_7.bprog[i]
++ @b.xarr.xf5_0.bprog[i] @b.xarr.xf5_1.bprog[i] @b.xarr.xf5_2.bprog[i] @b.xarr.xf5_3.bprog[i]
++ @b.xarr.xf5_4.bprog[i] @b.xarr.xf5_5.bprog[i] @b.xarr.xf5_6.bprog[i] @b.xarr.xf5_7.bprog[i]
++ @b.xarr.xf6_0.bprog[i] @b.xarr.xf6_1.bprog[i] @b.xarr.xf6_2.bprog[i] @b.xarr.xf6_3.bprog[i]
++ @b.xarr.xf6_4.bprog[i] @b.xarr.xf6_5.bprog[i] @b.xarr.xf6_6.bprog[i] @b.xarr.xf6_7.bprog[i]
++ @b.xarr.xf7_0.bprog[i] @b.xarr.xf7_1.bprog[i] @b.xarr.xf7_2.bprog[i] @b.xarr.xf7_3.bprog[i]
++ @b.xarr.xf7_4.bprog[i] @b.xarr.xf7_5.bprog[i] @b.xarr.xf7_6.bprog[i] @b.xarr.xf7_7.bprog[i]
++ @b.xarr.xf8_0.bprog[i] @b.xarr.xf8_1.bprog[i] @b.xarr.xf8_2.bprog[i] @b.xarr.xf8_3.bprog[i]
++ @b.xarr.xf8_4.bprog[i] @b.xarr.xf8_5.bprog[i] @b.xarr.xf8_6.bprog[i] @b.xarr.xf8_7.bprog[i]
++ @b.xarr.xf9_0.bprog[i] @b.xarr.xf9_1.bprog[i] @b.xarr.xf9_2.bprog[i] @b.xarr.xf9_3.bprog[i]
++ @b.xarr.xf9_4.bprog[i] @b.xarr.xf9_5.bprog[i] @b.xarr.xf9_6.bprog[i] @b.xarr.xf9_7.bprog[i]
++ @b.xarr.xf10_0.bprog[i] @b.xarr.xf10_1.bprog[i] @b.xarr.xf10_2.bprog[i] @b.xarr.xf10_3.bprog[i]
++ @b.xarr.xf10_4.bprog[i] @b.xarr.xf10_5.bprog[i] @b.xarr.xf10_6.bprog[i] @b.xarr.xf10_7.bprog[i]
++ @b.xarr.xf11_0.bprog[i] @b.xarr.xf11_1.bprog[i] @b.xarr.xf11_2.bprog[i] @b.xarr.xf11_3.bprog[i]
++ @b.xarr.xf11_4.bprog[i] @b.xarr.xf11_5.bprog[i] @b.xarr.xf11_6.bprog[i] @b.xarr.xf11_7.bprog[i]
++ @b.xarr.xf12_0.bprog[i] @b.xarr.xf12_1.bprog[i] @b.xarr.xf12_2.bprog[i] @b.xarr.xf12_3.bprog[i]
++ @b.xarr.xf12_4.bprog[i] @b.xarr.xf12_5.bprog[i] @b.xarr.xf12_6.bprog[i] @b.xarr.xf12_7.bprog[i]
++ @b.xarr.xf13_0.bprog[i] @b.xarr.xf13_1.bprog[i] @b.xarr.xf13_2.bprog[i] @b.xarr.xf13_3.bprog[i]
++ @b.xarr.xf13_4.bprog[i] @b.xarr.xf13_5.bprog[i] @b.xarr.xf13_6.bprog[i] @b.xarr.xf13_7.bprog[i]
++ @b.xarr.xf14_0.bprog[i] @b.xarr.xf14_1.bprog[i] @b.xarr.xf14_2.bprog[i] @b.xarr.xf14_3.bprog[i]
++ @b.xarr.xf14_4.bprog[i] @b.xarr.xf14_5.bprog[i] @b.xarr.xf14_6.bprog[i] @b.xarr.xf14_7.bprog[i]
++ @b.xarr.xf15_0.bprog[i] @b.xarr.xf15_1.bprog[i] @b.xarr.xf15_2.bprog[i] @b.xarr.xf15_3.bprog[i]
++ @b.xarr.xf15_4.bprog[i] @b.xarr.xf15_5.bprog[i] @b.xarr.xf15_6.bprog[i] @b.xarr.xf15_7.bprog[i]
 +
 .save v(vpp) v(rwl_rep) v(rden) v(wwl0) v(rwl0) v(wwl1) v(rwl1) v(wwl2) v(rwl2) v(wwl3) v(rwl3)
 + v(wwl4) v(rwl4) v(wwl5) v(rwl5) v(wwl6) v(rwl6) v(wwl7) v(rwl7)
@@ -90,7 +90,7 @@ tran 2n 6070u 0 1u
 let fuse_peak_ua = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7
-    let peak = 1e6 * vecmax(abs(i(v.xarr.xf{$r}_{$c}.vam)))
+    let peak = 1e6 * vecmax(abs(@b.xarr.xf{$r}_{$c}.bprog[i]))
     if peak > fuse_peak_ua
       let fuse_peak_ua = peak
     end

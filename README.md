@@ -26,7 +26,7 @@ the reference at every corner. A margin read uses two thirds of that code.
 
 ## Results
 
-Figures from `make check` on a clean clone on 2026-12-23 (`signoff run
+Figures from `make check` on a clean clone on 2026-12-24 (`signoff run
 signoff/hayfuse.toml` and `signoff run signoff/core.toml`, 8 cores). In the whole-circuit
 benches (chip, calfail, the calibration run of thresh, the latched trials of model) and
 in the DC threshold decks of thresh, model and mismatch, the replica and column 0 are the
@@ -41,11 +41,11 @@ not yet built are listed in `signoff/pending`.
 | function_typ: both patterns read at typ | 256 bits | 256 | typ | `chip` | extracted core |
 | read_patterns: both patterns, every corner | 256 bits | 256 | all five | `chip` | extracted core |
 | cal_cycles | 1 to 16 cycles | 9 | all five | `chip` | extracted core |
-| read_peak: intact 200 Ohm fuse | at most 100 uA | 64.1 uA | fast | `chip` | extracted core |
-| core_read_peak: the core alone | at most 100 uA | 63.7 uA | fast | `core` (`signoff/core.toml`) | extracted core |
+| read_peak: intact 200 Ohm fuse | at most 100 uA | 64.5 uA | fast | `chip` | extracted core |
+| core_read_peak: the core alone | at most 100 uA | 63.9 uA | fast | `core` (`signoff/core.toml`) | extracted core |
 | core_read_peak_fastctl (project row): the core alone, controller outputs 0.4 ns after the edge | at most 100 uA | 63.9 uA | fast | `core` (`signoff/core.toml`) | extracted core |
-| read_supply | at most 1.2 mA | 0.467 mA | typ | `chip` | extracted core |
-| standby (stretch) | at most 1 uA | 3.90 uA, missed | fast, 125 C | `chip` | extracted core |
+| read_supply | at most 1.2 mA | 0.468 mA | typ | `chip` | extracted core |
+| standby (stretch) | at most 1 uA | 3.81 uA, missed | fast, 125 C | `chip` | extracted core |
 | thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core |
 | thresh_normal_5pct (stretch) | -5 to 5% | -4.54%, met | sf | `thresh` | as above |
 | cal_code | 20 to 63 | 24 (49 at slow) | fast | `thresh` | as above |
@@ -54,7 +54,7 @@ not yet built are listed in `signoff/pending`.
 | thresh_mismatch, 10 fixed-seed samples | at most 15% | 4.02% | typ | `mismatch` | extracted core for the replica and column 0, schematic columns 1 to 7 |
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
 | unselected_leak | at most 1 uA | 0.0095 uA | fast, 125 C | `program` | schematic |
-| fuse_peak_powerup (project row) | at most 1 uA | 0.095 uA | fast | `powerup` | schematic |
+| fuse_peak_powerup (project row) | at most 1 uA | 0.094 uA | fast | `powerup` | schematic |
 | thin_oxide (project row) | at most 1.45 V | 1.320 V | fast | `chip` | extracted core |
 | margin_read (project row) | 1 | 1 | all five | `chip` | extracted core |
 | core_extracted (project row): the chip run's only hf_core is the extracted one | 1 | 1 | all five | `chip` | extracted core |
