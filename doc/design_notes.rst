@@ -236,12 +236,13 @@ word-line gates into their level shifters would save about 64 of the 1,586 PSP d
 4% of the load, against the factor of four that the cap costs, so it was not done.
 
 A clean-clone ``.ci/run`` with the held selects, the ammeter-free bench fuses and the
-shorter calfail took 47.6 min on 8 cores and 300 CPU-minutes (user and system time).
-Each chip corner took 1636 to 1691 s, each calfail corner 692 to 709 s (915 to 934 s
-before) and each calibration run of thresh 371 to 399 s, all beside other runs. That run
-stopped at the powerup testbench, which still read its fuse currents through the removed
-ammeters, and the testbench now reads them as the chip and program testbenches do. The
-chip testbench at slow alone on one core took 30.8 min (1846 s of CPU).
+shorter calfail ended in SIGNOFF PASS on both configurations in 52.9 min on 8 cores and
+334 CPU-minutes (user and system time). Each chip corner took 1854 to 1907 s, each
+calfail corner 731 to 759 s (915 to 934 s before), all beside other runs. An earlier
+run of the same change stopped at the powerup testbench, which still read its fuse
+currents through the removed ammeters, and that testbench now reads them as the chip and
+program testbenches do. The chip testbench at slow alone on one core took 30.8 min
+(1846 s of CPU).
 
 Read current at the pull-up edges
 ---------------------------------

@@ -87,7 +87,7 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 "Timestep too small", and took 30.8 minutes at slow alone on one core, so `make check`
-took 47.6 minutes and 300 CPU-minutes on 8 cores on a clean clone. That misses the 10 minutes a corner and 30 minutes for
+took 52.9 minutes and 334 CPU-minutes on 8 cores on a clean clone. That misses the 10 minutes a corner and 30 minutes for
 the whole check that the design review set, and stands on the pending list. Runs without
 the cap, or with a larger one, stopped at some corner at a cascade of logic that an
 analog threshold starts inside one time step (`doc/design_notes.rst`, section
