@@ -98,14 +98,10 @@ proc run {name deck} {
         puts stderr "core: ngspice failed in $here: $message"
         exit 1
     }
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(warning|note)\M} $line]} {
-            continue
-        }
-        if {[regexp -nocase {\merror\M|aborted|singular matrix|timestep too small|no convergence|\mfailed\M|fatal} $line]} {
-            puts stderr "core: $here/run.log: $line"
-            exit 1
-        }
+    set voiding [hfmeas::log_failure $log]
+    if {$voiding ne ""} {
+        puts stderr "core: $here/run.log: $voiding"
+        exit 1
     }
     return $log
 }

@@ -11,6 +11,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
+source [file join $root tb hfmeas.tcl]
 
 # Corners of the sign-off, then the crossings run outside it
 # name {process vdd vpp temp res cap}
@@ -161,12 +162,13 @@ foreach corner [lrange $argv 1 end] {
     set channel [open [file join $folder run.log] r]
     set log [read $channel]
     close $channel
+    set voiding [hfmeas::log_failure $log]
+    if {$voiding ne ""} {
+        puts "  voided by: $voiding"
+        set failed 1
+    }
     foreach line [split $log "\n"] {
-        if {[regexp -nocase {mismatched xspice} $line]} {
-            # d_cosim loaded no controller
-            set failed 1
-        }
-        if {[regexp {^\s*\w+\s+=\s+\S} $line] || [regexp -nocase {error|failed|too small|aborted|mismatched} $line]} {
+        if {[regexp {^\s*\w+\s+=\s+\S} $line] || [regexp -nocase {error|failed|too small|aborted} $line]} {
             puts "  [string trim $line]"
         }
     }
