@@ -9,7 +9,7 @@ PLOT_CHIP ?= build/signoff/hayfuse/spec/chip/typ
 PLOT_PROGRAM ?= build/signoff/hayfuse/spec/program/slow
 PLOT_MODEL ?= build/signoff/hayfuse/spec/model
 
-.PHONY: all schem sim rtl test check layout pex layout-png plots model thresh-sweep flow logic clean
+.PHONY: all schem sim rtl test check layout pex layout-png plots model thresh-sweep flow logic standby-split clean
 
 all: schem rtl
 
@@ -73,6 +73,11 @@ model: layout
 # Run the long record on the model into runs/thresh-sweep (about 12 minutes on one core)
 thresh-sweep: layout
 	tclsh scripts/thresh_sweep.tcl runs/thresh-sweep
+
+# Split the standby current by block and supply at the standby row's corner, with the
+# clock stopped low and high, into build/standby (about 3 minutes on one core)
+standby-split: pex
+	tclsh tb/standby_split.tcl
 
 # Take hf_ctrl through the stock OpenROAD flow into build/flow/run
 flow:

@@ -55,15 +55,22 @@ Pins
    * - margin
      - input
      - VDD
-     - High makes the read use the margin code floor(2c/3) in place of c
+     - High makes the read use the margin code floor(2c/3) in place of c, over two cycles
    * - pgm
      - input
      - VDD
-     - Program request. Its length sets the length of the program pulse
+     - Program request. Its length sets the length of the program pulse. It must rise
+       while ready is high and busy is low; a pgm that rose earlier is ignored until it
+       falls
    * - pcol[2:0]
      - input
      - VDD
      - Column of the fuse to program
+   * - recal
+     - input
+     - VDD
+     - Recalibration request. A rising edge, sampled at a rising clock edge, reruns the
+       calibration
    * - dout[7:0]
      - output
      - VDD
@@ -71,7 +78,7 @@ Pins
    * - ready
      - output
      - VDD
-     - Calibration has finished
+     - Calibration has finished. Low during a recalibration
    * - cal_fail
      - output
      - VDD
@@ -79,7 +86,8 @@ Pins
    * - busy
      - output
      - VDD
-     - High from the start of a program sequence until the bitline has recovered
+     - High from the start of a program sequence until the bitline has recovered, and in
+       the first cycle of a margin read
    * - code[5:0]
      - output
      - VDD
@@ -114,6 +122,16 @@ need them if you place the two parts yourself.
    * - pre_off
      - PREOFF_C
      - Turns the precharge off in every column while a fuse is programmed
+   * - extend
+     - EXTEND_C
+     - High from the falling clock edge in the first cycle of a margin read to the falling
+       edge in the second. hf_top keeps the evaluation open across the rising edge between
+       them (eval = rden & (hold_n | EXTEND_C))
+   * - ready
+     - READY_C
+     - Gates hf_dly. Before ready and in read cycles hf_dly runs every cycle, and in any
+       other cycle it stops once T2 has come, so the standby current does not depend on
+       the level at which the clock stops
    * - psel[7:0]
      - PSEL_C0 to PSEL_C7
      - Program switch of the selected column
@@ -222,7 +240,8 @@ it is programmed well above the normal threshold.
 If every trial reads '0' (a shorted reference) the code saturates at 63, and if the code
 is below 16 (an open reference) it is out of the designed range. In both cases cal_fail
 rises with ready. From then on RDEN and every word line stay off, dout stays at zero, and
-program requests are ignored. Only a new reset clears cal_fail.
+program requests are ignored. Only a reset, or a recalibration that finds a usable code,
+clears cal_fail.
 
 The table below gives the calibration at each corner, with the threshold at mid code 32
 for comparison. The spread at code 32 (6.52 to 16.58 kOhm) is what calibration removes.
@@ -317,7 +336,8 @@ order.
 #. At T2 PRE turns off and the latch becomes transparent. The bitline of a programmed
    fuse rises and that of an intact fuse stays within a few tens of mV of ground.
 #. At edge k+1 the latch holds after at least 60 ns of evaluation, and the controller
-   registers the byte onto dout.
+   registers the byte onto dout. A margin read goes on for one more cycle (see "Margin
+   read" below).
 
 dout therefore changes at edge k+1 and holds until the next read replaces it. Reads can
 be requested at every edge, so a burst returns one byte a cycle. In a burst at one code
@@ -385,12 +405,44 @@ and the controller's clock-to-output").
    (``tb/core.tcl``) at typ with the extracted core and the code that the replica selects
    (33), in the clean-clone ``make check`` of 2026-12-24 (``make plots``).
 
+Margin read
+~~~~~~~~~~~
+
+At the margin threshold (about 1.5 times the reference) the bitline settles with a time
+constant of about 22 ns, which is too slow for one cycle of evaluation. A read with
+margin high therefore evaluates over two cycles. At edge k the controller sets the row
+select, rden and the margin code as for a normal read, and raises busy. extend rises at
+the falling edge in cycle k and falls at the falling edge in cycle k+1, so it never
+changes near a rising edge. While extend is high across edge k+1, hf_top keeps PRE off
+and the latch open, and the bitline goes on charging. At edge k+1 the controller holds
+row, rden and cb, drops busy and takes no request, so a request held at that edge is
+taken at edge k+2. At edge k+2 the latch holds after at least 160 ns of evaluation and
+the controller registers the byte onto dout.
+
+dout is therefore valid after the third rising edge counted from the request instead of
+the second, and a margin read occupies two cycles. Normal reads and the calibration
+trials keep one cycle.
+
+::
+
+                     k           k+1         k+2
+                     |           |           |
+    clk             _/-----\_____/-----\_____/-----\_____
+    rd, margin      /------\_____________________________
+    row, rden, cb   =X= addr, floor(2c/3) ===X= next ====
+    busy            _/-----------\_______________________   (k+1 takes no request)
+    extend          _______/-----------\_________________
+    PRE, SAEN_B     -----\___________________/-----------
+    dout            =========================X= byte =====
+
 Programming
 -----------
 
-With ready high, cal_fail low and busy low, a rising edge with pgm high (edge P0) starts
-a program sequence for the fuse at (addr, pcol), and busy rises. The controller moves one
-step per rising edge while pgm stays high.
+With ready high, cal_fail low and busy low, the first rising edge at which pgm is high
+(edge P0) starts a program sequence for the fuse at (addr, pcol), and busy rises. The
+controller moves one step per rising edge while pgm stays high. A pgm that is already
+high at an edge where the controller cannot take it (busy, not ready, or during a
+recalibration) is ignored until it falls, so that a pulse is applied whole or not at all.
 
 #. P1: WWL[addr] rises.
 #. P2: PRE turns off in every column, so that the seven other bitlines do not drive
@@ -421,6 +473,45 @@ edges. If pgm falls before P3, the sequence unwinds without a pulse.
    The fuse is held intact at 200 Ohm. From the clean-clone ``make check`` of 2026-12-24
    (``make plots``).
 
+Recalibration
+-------------
+
+A calibration is valid at the supply and temperature at which it ran. A rising edge of
+recal requests a new one without a reset. recal is sampled at every rising edge and compared
+with its value at the edge before, so a recal held high counts once. The request is
+taken at the first edge where the controller is idle, busy is low and no read or program
+is requested (edge C0). A read or program requested at the same edge goes first, and the
+recalibration then starts at the first such edge after it. A recal that rises during a
+read burst, a margin read or a program is kept until such an edge, and reset clears a
+request that is still waiting.
+
+At C0 ready and cal_fail fall, and the controller runs the six replica trials of the
+power-up sequence at C0 to C5, the first at C0 itself. code keeps its old value until
+C6, where ready rises with the new code, and cal_fail is judged again as after power-up.
+ready therefore rises at the seventh rising edge counted from C0. A read requested
+meanwhile waits until ready is high and is taken at C7 at the earliest. A pgm raised
+meanwhile is ignored until it falls. If the
+new calibration fails, dout is cleared, and reads and programs stay blocked until a
+later recalibration succeeds or rst_n is asserted.
+
+::
+
+                       C0   C1   C2   C3   C4   C5   C6   C7
+    recal           __/----\___________________________________
+    ready           ----\_____________________________/--------
+    trial code      ====X32==Xt2==Xt3==Xt4==Xt5==Xt6==X 0=======
+    code[5:0]       ==== old code ====================X new ======
+    rd              ______/---------------------------------\___   (held from C1)
+    row[addr]       _______________________________________/------   (taken at C7)
+
+A margin read must follow a calibration at its own supply and temperature. A die
+calibrated at 1.32 V and -40 C (code 24 at fast) that then runs at 1.08 V and 125 C needs
+about code 39. At code 24 its normal threshold rises to about 15 kOhm and its margin
+threshold to about 23 kOhm, so a fuse programmed to 20 kOhm fails a margin read (design
+review, finding R10). Request a recalibration and wait for ready whenever the supply or
+the temperature has moved since the last calibration, and before you verify a programmed
+fuse with a margin read.
+
 Integration rules
 -----------------
 
@@ -428,8 +519,15 @@ Integration rules
   is low.
 * A request (rd or pgm) is taken only at a rising edge where ready is high, cal_fail is
   low and busy is low. A read requested at the edge where pgm falls is ignored, so raise
-  rd again at the first edge where busy is low.
+  rd again at the first edge where busy is low. Raise pgm only at such an edge, because a
+  pgm that is already high when the controller becomes free is ignored until it falls.
 * Read requests are ignored while pgm is high.
+* A read or program request is also ignored at the edge after a margin read is taken,
+  where busy is high.
+* A recal request is kept until the controller is idle with busy low and no read or
+  program is requested. It is taken with cal_fail high too.
+* A margin read must follow a calibration at its own supply and temperature, so raise
+  recal after the supply or the temperature has moved.
 * VPP must be present for reads as well as for programming.
 
 Results

@@ -349,9 +349,15 @@ propagated clock and the 5% derate, and writes the earliest arrival at every out
 ``hf_ctrl_fast_outputs.rpt`` beside its setup and hold reports. The smallest is psel[4] at 0.366 ns, through two clock buffers, its
 dfrbpq_1 and a buf_1 output buffer. Of the read selects, row[6] arrives at 0.371 ns,
 rden at 0.376 ns and rep at 0.377 ns. The latest output at fast is cb[5] at 0.435 ns,
-and at the slow Liberty cb[5] at 1.031 ns. d_cosim's delay in ``tb/hf_ctrl_cosim.spice``
-is therefore 0.4 ns. Its bridges add 0.1 ns on the inputs and a 0.5 ns ramp on the
-outputs.
+and at the slow Liberty cb[5] at 1.031 ns. Its bridges add 0.1 ns on the inputs and a
+0.5 ns ramp on the outputs. With the recal input and the extend output added, the routed
+controller's earliest rising output is rep at 0.362 ns, and extend comes 0.348 ns after
+the falling edge (``make flow`` of 2026-12-24), so d_cosim's delay in
+``tb/hf_ctrl_cosim.spice`` is 0.36 ns. At 0.34 ns the chip testbench at fast stopped with
+"Timestep too small" 1.14 ns after the edge of the first read after calibration (1.251 us),
+while copies of that deck to 1.4 us with the delay at 0.4 ns, with hf_phase's clock buffer
+shorted to its input as before, or with hf_dly's input ungated, each ran through that edge
+(section "Whole-chip convergence").
 
 The core testbench (``tb/core.tcl``) now reads a 20 kOhm programmed bench fuse in row 1
 of column 0 between reads of the intact row 0, in both orders, with the controller's
@@ -407,6 +413,233 @@ intact row to the programmed one, and 57.9 uA came at the edge that ended the bu
 With the held selects the two timings differ by at most 0.5 uA. That is the testbench's
 own numerical spread, because at fast the two runs give 63.6 and 63.0 uA at the edge of
 350 ns, where no controller output moves.
+
+Latched thresholds
+------------------
+
+The specification's thresholds come from DC sweeps, but a read decides at the rising edge
+that closes the sense latch. The pull-up is a current source, so S settles toward its DC
+level with the bitline's time constant, and near the margin threshold (about 1.5 R_ref)
+that constant is 20 to 25 ns against 60 to 70 ns of evaluation. ``tb/latch.tcl`` measures
+the latched thresholds: it calibrates by latched trials of the drawn core's replica, then
+bisects the resistance of a bench fuse in row 1 of column 0 in transient reads (four
+halvings after both ends of a bracket around the DC threshold are proven, 0.3%
+resolution), normal at the code and margin at floor(2c/3).
+
+With every read over one cycle, the latched margin threshold sat 3 to 16% above the DC one
+(``signoff sim signoff/hayfuse.toml latch``, extracted core, before the change):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 20 18 18
+
+   * - Corner
+     - c / m
+     - Latched normal, against R_ref
+     - Latched margin over DC
+     - DC margin ratio
+     - Latched margin ratio
+   * - typ
+     - 33 / 22
+     - -1.16%
+     - 1.068
+     - 1.506
+     - 1.591
+   * - slow
+     - 49 / 32
+     - -0.96%
+     - 1.158
+     - 1.541
+     - 1.728
+   * - fast
+     - 24 / 16
+     - -2.04%
+     - 1.029
+     - 1.505
+     - 1.545
+   * - sf
+     - 33 / 22
+     - -2.04%
+     - 1.116
+     - 1.505
+     - 1.635
+   * - fs
+     - 35 / 23
+     - -1.46%
+     - 1.041
+     - 1.532
+     - 1.591
+
+A margin read now evaluates over two cycles, from T2 of its first cycle to the edge that
+ends its second (160 to 170 ns). The controller raises extend from a flip-flop on the
+falling clock edge, high from the middle of the first cycle to the middle of the second,
+and hf_phase keeps eval high while it is (eval = rden & (hold_n | EXTEND_C)), so PRE, SRST
+and the latch do not move at the edge between the cycles. extend never changes near a
+rising edge, so no edge order rests on the clock-to-output. dout comes one cycle later
+than for a normal read, and busy is high for the first cycle. The normal read keeps one
+cycle, where the latched threshold lies within 3.3% of the DC one.
+
+With the two-cycle read, a first run at slow gave a latched margin threshold equal to the
+DC one (16.58 kOhm) and a latched margin ratio of 1.493 (a copy of the tree before the
+clock buffer of hf_phase was mended). The figures of every corner are in the README.
+
+The bench's trials use steps of at most 0.25 ns, with a clock breakpoint every 0.1 ns from
+1 ns before to 3 ns after the edge that ends the read. With 0.25 ns steps through the
+closing of the latch, the decisions at fast came out in no order over 0.7% of R around
+the threshold. A trial that stops with "Timestep too small" is run once more at the chip
+testbench's 0.1 ns, and the bench says so.
+
+Read-phase delay gating
+-----------------------
+
+hf_dly draws about 37 uA (fast, 125 C) while its input is high, so with the clock stopped
+high standby was about ten times the stretch limit. Its input is now the clock gated by
+hf_phase, DLY_IN = CLK & NAND3(no read, READY_C, t2_seen), where t2_seen is a kit latch
+with reset that T2 sets and the clock's low phase clears. Before ready and in every read
+cycle, DLY_IN follows the clock as before. In any other cycle it rises with the edge and
+falls once T2 has come, so T1 still clears the code and RDEN latches, and hf_dly then
+draws only leakage at either clock level. A first cut that gated the input by rden alone
+made T1 and T2 of the first read of a burst lag the edge by the clock-to-output, up to
+about 1.5 ns at slow, and cut T1 short after a burst, so it was not built.
+
+Standby current
+---------------
+
+In standby the clock is stopped, every word line, read switch and program switch is off,
+PRE holds every bitline and SRST every sense node at ground, and the pull-up code is 0, so
+only leakage flows. Run ``make standby-split`` to split this current by block and supply at
+the standby row's corner (fast, 1.32 V, 3.63 V, bcs passives, 125 C) into
+``build/standby/``. The script runs hf_top idle in a transient with the chip testbench's
+array, ready high and every other controller output low through 1 kOhm, the clock run for
+four cycles and then stopped low or high, and takes every node's level at 2 us. Each block
+then runs alone in an operating point with its ports fed at those levels. A block's figure
+includes what its inputs draw from a driver at a rail's level. The script fails when a
+block's state moves more than 0.1 V from the transient's, or when the blocks' sum misses
+the transient's supply current by more than 1%. Outside signoff it writes the corner header
+itself from the standby row in ``signoff/hayfuse.limits.toml`` and the ``[spice]`` options
+in ``signoff/hayfuse.toml``. With ``-expand hf_phase`` it splits hf_phase by kit cell.
+
+The figures come from ``tclsh tb/standby_split.tcl`` in ``build/standby/fast_temp_125/``
+(2026-12-24), with the extracted core and every other block on its schematic, after the
+gating of hf_dly's input and the mended clock buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 23 23
+
+   * - Block
+     - Count
+     - Supply
+     - Clock low (nA)
+     - Clock high (nA)
+   * - hf_phase kit cells
+     - 1
+     - VDD
+     - 1919.3
+     - 2012.0
+   * - hf_dly
+     - 1
+     - VDD
+     - 39.7
+     - 39.7
+   * - hf_ls
+     - 34
+     - VDD, VPP
+     - 30.6, 63.5
+     - 30.6, 63.5
+   * - hf_lsb
+     - 8
+     - VDD, VPP
+     - 7.2, 5.8
+     - 7.2, 5.8
+   * - hf_slew, array cells
+     - 33, 1
+     - none
+     - 0.0, 0.05
+     - 0.0, 0.05
+   * - hf_core
+     - 1
+     - VDD
+     - 307.2
+     - 307.2
+   * - hf_pre
+     - 2
+     - VDD
+     - 0.0
+     - 0.0
+   * - hf_psw
+     - 2
+     - VPP
+     - 68.9
+     - 68.9
+   * - hf_colio
+     - 7
+     - VDD, VPP
+     - 1076.6, 241.2
+     - 1076.6, 241.2
+   * - Output buffers
+     - 9
+     - VDD
+     - 165.6
+     - 165.6
+   * - Total
+     -
+     - VDD, VPP
+     - 3546.2, 379.4
+     - 3638.9, 379.4
+
+In both clock states the blocks' sum equals the idle transient's supply current to
+0.3 nA. Before the gating, hf_dly drew 37.3 uA with the clock stopped high, and the total
+was 41.1 uA. With the clock stopped high the kit cells of hf_phase that see the clock
+(its buffer, the phase gates and the t2_seen latch) leak 93 nA more than with it stopped
+low, so the standby current is 2.4% higher there.
+
+At ff and 125 C an off thin-oxide device leaks 45 to 50 nA for each micrometre of width,
+even at L = 0.5 um, and the standby current follows the thin-oxide devices that have VDD
+across them:
+
+* hf_phase's kit cells draw 1.92 uA (49%). Before the gating they drew 1.82 uA, of which
+  the seven dlhq_1 latches took 0.39 uA, the seven pull-up code drivers 0.33 uA (0.25 uA
+  in the three inv_16), the 16 and2_1 program word-line gates 0.29 uA and the ten buf_1
+  0.20 uA.
+* The nine sense stages and their pull-ups draw 1.38 uA (35%). Of the 147 nA in a stage,
+  97 nA is the sense inverter's 2 um NMOS, which is off with its input grounded by SRST.
+* The nine hf_psw draw 0.31 uA from VPP (8%), 24.6 nA of channel and 9.9 nA of drain
+  junction each. The output buffers draw 0.17 uA, the shifters 0.11 uA and hf_dly 0.04 uA.
+
+The shifters, program switches, precharge, slew resistors and hf_dly were left unchanged,
+because none of them leaks by a design choice. hf_psw's width over length is set by the
+program current (10.72 mA at slow against 10 mA). At the same ratio, L = 0.6 um leaks
+31.9 nA in place of 34.5 nA (an operating point of the device alone), at the cost of 20%
+more width and drain capacitance on every bitline. hf_ls draws 0.90 nA from VDD through an
+input pull-down that is already two devices in series. It draws 1.87 nA from VPP, of which
+1.56 nA is the off 16 um output PMOS that sets the edge into 1 pF. With its input low,
+hf_dly draws 39.7 nA, of which 12.6 nA is gate current in the two timing capacitors, which
+hold VDD across their oxide while their ramps are reset.
+
+A 2 um NMOS footer gated by SAEN under each sense inverter's NMOS would cut a stage from
+147 nA to 54 nA (0.83 uA over nine stages), and raise the trip by 8 mV at fast and 3 mV at
+slow, which calibration absorbs because the replica has the same stage (a copy of hf_sense
+run alone on its schematic). It needs the core redrawn and was not built, because with
+hf_phase's kit cells alone at 1.92 uA the stretch row cannot be met while they stay
+powered in standby.
+
+Clock buffer of hf_phase
+------------------------
+
+hf_phase buffered its clock input CLK onto an inner net named clk, which ngspice, not
+telling case apart, took for the port itself. The buffer drove its own input, the phase
+gates saw the raw clock, and about 30 nA of the buffer's leakage flowed into the clock pin
+(found by ``make standby-split``). The inner net is now clkb.
+
+Bench fuses after the margin read
+---------------------------------
+
+The chip testbench switches its bench fuses to the inverse pattern after the margin read.
+Switched 10 ns after the edge that ends that read, a fuse of row 15 changed while the row's
+word line was still falling at slow, and 85 uA went through the weak 12 kOhm cell as its
+resistance dropped to the intact value. The switch now starts 25 ns after that edge, when
+the word line is off and the bitline discharged.
 
 Level-shifter leakage
 ---------------------

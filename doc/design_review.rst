@@ -218,7 +218,8 @@ stood in for the core.
    * - R4
      - Standby 4.48 uA at fast and 125 C and 1.22 uA at fs (stretch, under 1 uA).
      - medium
-     - Measured block by block and supply by supply (``tb/blocks/standby.sp``): the
+     - Measured block by block and supply by supply (then with a block deck, now with
+       ``make standby-split``): the
        phase logic's kit cells draw 2.06 uA at fast and 125 C, each sense stage 148 nA,
        the program switches 310 nA from VPP. The level shifters' input pull-downs are
        now stacked (144 nA to 38 nA) and hf_dly's bias node is held while idle.
@@ -356,8 +357,7 @@ Second review of the built design
 
 A clean clone of the landed design, signed off on both configurations, was run through
 ``.ci/run``, its netlists and benches read, and a transient read of fuses near the
-thresholds run at five corners. R9 to R11 are taken up in the next round of work and
-stay open here.
+thresholds run at five corners.
 
 .. list-table::
    :header-rows: 1
@@ -390,20 +390,33 @@ stay open here.
        slow with margin high read a fuse of 1.65 R_ref as intact, a latched margin
        ratio above 1.60.
      - medium
-     - Open: taken up next (latched thresholds).
-     - None yet.
+     - A transient search of a bench fuse (``latch``) measured the latched margin ratio
+       at 1.728 (slow), 1.635 (sf), 1.591 (typ and fs) and 1.545 (fast) with one cycle of
+       evaluation: at the margin code the bitline settles too slowly for 60 to 70 ns. A
+       margin read now evaluates over two cycles. The controller's extend output, from a
+       falling-edge flip-flop, holds hf_phase's evaluation open across the edge between
+       them, and dout comes one cycle later. Closed.
+     - ``latch`` at the five corners, project rows latch_normal and latch_margin_ratio;
+       the controller's testbench and ``logic`` (margin reads over two cycles).
    * - R10
      - Calibration holds from power-up, so a die calibrated at 1.32 V and -40 C and read
        at 1.08 V and 125 C fails a margin read of a 20 kOhm fuse.
      - medium
-     - Open: taken up next (recalibration on request).
-     - None yet.
+     - A rising edge of the new input recal reruns the calibration without a reset
+       (ready falls, reads and programs wait, cal_fail is judged again). The datasheet
+       states that a margin read follows a calibration at its own supply and
+       temperature. Closed.
+     - The controller's testbench (recalibration cases); ``model`` at every corner,
+       project row model_recal: the model calibrated at the corner and moved to the far
+       end of the range is 28 to 61% off before a recalibration and within 2.5% after.
    * - R11
      - With the clock stopped high, hf_dly's divider, bias and comparators stay on,
        about 45 uA.
      - medium
-     - Open: taken up next (standby with the clock stopped high).
-     - None yet.
+     - hf_dly's input is gated in hf_phase. Before ready and in read cycles it follows
+       the clock as before, and in any other cycle it falls once T2 has come, so hf_dly
+       draws 40 nA with the clock stopped at either level. Closed.
+     - ``chip`` standby with the clock stopped low and high; ``make standby-split``.
    * - R12
      - Standby at fast and 125 C is 3.90 uA against the 1 uA stretch row, and the chip
        testbench takes 24 to 31 min a corner, so ``.ci/run`` took 51 to 55 min on 8
@@ -416,9 +429,12 @@ stay open here.
        The bench fuse's ammeter, which forced abstol to 1 uA, is gone. Seven attempts
        to run without the cap, or with a larger one, stopped at some corner. calfail
        now runs 25 cycles in place of 33, and ``make sim`` runs one corner once. Open:
-       the cost stays on the pending list (chip_slow_time), and the standby part is
-       taken up next.
-     - ``chip`` at slow alone on one core; timed ``.ci/run``.
+       the cost stays on the pending list (chip_slow_time). The standby current was
+       split by block and supply (``make standby-split``, section "Standby current" of
+       ``doc/design_notes.rst``): hf_phase's kit cells draw 1.9 uA and the nine sense
+       stages 1.4 uA at fast and 125 C, each at the kit's floor for its size, so the
+       stretch row stays missed.
+     - ``chip`` at slow alone on one core; timed ``.ci/run``; ``make standby-split``.
 
 Review of the held row selects
 ------------------------------
@@ -471,3 +487,89 @@ a description of the change, and who worked each case at its worst corner by ari
        "Row selects and the controller's clock-to-output"), so it was not kept.
      - ``chip`` (the clock runs from power-up through reset); no bench stops the clock in
        reset.
+
+Review of the two-cycle margin read, the gated read-phase delay and recalibration
+---------------------------------------------------------------------------------
+
+The changes that close R9 to R11 were reviewed before they were built by a reviewer who
+saw only the specification, the plan and a description of the changes, and who worked
+each case at its worst corner by arithmetic (V1 to V4). The changes were revised after
+that review, and the revised form was reviewed once more in the same way (W1 to W5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A recalibration taken during a program would drop ready with the program switch
+       on, and RDEN could then rise onto a bitline at VPP.
+     - high
+     - Not reachable. A recalibration is taken only in the idle state with busy low, and
+       busy covers the program and the cycle of precharge after it.
+     - Controller testbench: a recal rising during a program is taken after busy falls.
+   * - V2
+     - With hf_dly's input following rden, T1 and T2 of the first read of a burst lag
+       the edge by the clock-to-output, and its evaluation shrinks to about 58.5 ns at
+       slow.
+     - medium
+     - hf_dly's input rises with every edge as before and is cut only once T2 has come in
+       a cycle with no read, so the read timing does not move.
+     - ``core`` and ``latch`` at the five corners; ``chip``.
+   * - V3
+     - The margin read's later dout was not in the pin table, and the chip testbench's
+       margin check read a byte that the normal read gives too.
+     - low
+     - Pin table and timing diagrams in the datasheet. Row 15 holds a weak programmed
+       fuse of 12 kOhm, which reads '1' in a normal read and '0' in a margin read, and
+       the chip testbench takes the margin byte at the third edge.
+     - ``chip`` margin_ok at every corner.
+   * - V4
+     - A one-cycle recal during a margin read would be lost, and a recal held until
+       ready would run twice.
+     - low
+     - A rising edge of recal sets a pending request, which is taken at the first idle
+       edge. A recal held high counts once. extend comes from a falling-edge flip-flop,
+       which also removes a hold race at the edge inside the margin read.
+     - Controller testbench: recal during a margin read, recal held for 20 cycles, reset
+       with a recal pending.
+   * - W1
+     - A pgm raised while the controller was busy or recalibrating started the program
+       late and ended it on time, so the fuse received part of its pulse.
+     - high
+     - A program starts only at the edge where pgm is first seen high and can be taken.
+       A pgm that rose earlier is ignored until it falls, so a pulse is applied whole or
+       not at all.
+     - Controller testbench: pgm raised during a recalibration and during a margin read
+       starts no program.
+   * - W2
+     - A pending recalibration taken ahead of a read dropped that read without a flag.
+     - medium
+     - A read or program requested at the same edge goes first, and the recalibration
+       waits for an idle edge with no request.
+     - Controller testbench: read ahead of a recal.
+   * - W3
+     - Not introduced by these changes: with the clock held low while rst_n is low,
+       rdenq, the code latches and the select loops of hf_phase keep their power-up
+       state, which can leave a word line, RDEN and a large code on (H3).
+     - high
+     - Open. The datasheet rule stands that the clock must run while rst_n is low. A
+       reset of rdenq and the code latches needs a reset from the controller whose
+       release cannot race the end of calibration, and was not built in this round.
+     - None; no testbench holds the clock low in reset.
+   * - W4
+     - No testbench would see a margin read that still ended after one cycle.
+     - low
+     - ``latch`` reads the margin threshold in transient over the two cycles and gives
+       1.728 at slow with one cycle, so its row fails on a one-cycle read.
+     - ``latch`` (latch_margin_ratio at every corner).
+   * - W5
+     - In reset, ready is low, so hf_dly runs with the clock stopped high.
+     - low
+     - Open. Reset is not standby here. Dropping READY_C from the gate needs the resets
+       of W3.
+     - None.

@@ -7,7 +7,7 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 # Bench and processor inputs
-set bench_inputs [get_ports {rst_n rd addr[*] margin pgm pcol[*]}]
+set bench_inputs [get_ports {rst_n rd addr[*] margin pgm pcol[*] recal}]
 set_input_delay -clock clk -max 30.0 $bench_inputs
 set_input_delay -clock clk -min 1.0 $bench_inputs
 
@@ -26,3 +26,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $bench_inputs $latch_inpu
 set_output_delay -clock clk -max [expr {$clk_period - 10.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.02 [all_outputs]
+
+# extend leaves a falling-edge flip-flop and is read as a level across the next rising
+# edge, so it must settle within 10 ns of the falling edge
+set_output_delay -clock clk -max [expr {$clk_period / 2.0 - 10.0}] [get_ports extend]
+set_output_delay -clock clk -min 0.0 [get_ports extend]

@@ -29,11 +29,12 @@ foreach {check delay} {setup max hold min} {
 }
 
 # Write the earliest clock-to-output of every output, which sets d_cosim's delay
+# extend leaves the falling edge, so its arrival includes the 50 ns of the high phase.
 set path [file join $reports hf_ctrl_${corner}_outputs.rpt]
 set channel [open $path w]
 puts $channel "hf_ctrl clock to output at $corner, derate 0.95 early and 1.05 late"
 close $channel
-report_checks -path_delay min -to [all_outputs] -group_path_count 40 -format end -digits 4 >> $path
+report_checks -path_delay min -to [all_outputs] -group_path_count 64 -format end -digits 4 >> $path
 puts "wrote $path"
 
 # Count antenna violations and unrouted nets

@@ -10,6 +10,7 @@ module hf_ctrl (
     input  logic       margin,
     input  logic       pgm,
     input  logic [2:0] pcol,
+    input  logic       recal,
     input  logic [7:0] q,
     input  logic       q_rep,
     output logic [7:0] dout,
@@ -22,6 +23,7 @@ module hf_ctrl (
     output logic       rden,
     output logic       wwl,
     output logic       pre_off,
+    output logic       extend,
     output logic [7:0] psel,
     output logic [5:0] cb
 );
@@ -30,6 +32,7 @@ module hf_ctrl (
         WAIT_RESET,
         CALIBRATE,
         IDLE,
+        MARGIN_HOLD,
         PGM_RDEN_OFF,
         PGM_WWL_ON,
         PGM_PRE_OFF,
@@ -48,47 +51,71 @@ module hf_ctrl (
     logic        data_read;
     logic [3:0]  pgm_row;
     logic [2:0]  pgm_col;
+    logic        recal_last;
+    logic        pgm_last;
+    logic        recal_pending;
 
     logic [5:0]  next_low;
     logic [6:0]  found;
     logic [7:0]  twice_found;
+    logic        found_bad;
+    logic        recal_request;
+    logic        idle_free;
     logic        accept_read;
     logic        accept_pgm;
+    logic        accept_recal;
 
     // Take one search step and form the final code
     assign next_low    = q_rep ? low_code : (low_code | trial_bit);
     assign found       = {1'b0, next_low} + 7'd1;
     assign twice_found = {found, 1'b0};
+    assign found_bad   = found[6] || (found < 7'd16);
 
-    // Qualify requests
-    assign accept_read = (state == IDLE) && ready && !cal_fail && !busy && !pgm && rd;
-    assign accept_pgm  = (state == IDLE) && ready && !cal_fail && !busy && pgm;
+    // Qualify requests, a program or read ahead of a recalibration
+    // A program starts only at the edge where pgm is first seen high, so that its pulse is
+    // applied whole or not at all. A pgm that rose while the controller was busy or not ready
+    // is ignored until it falls.
+    assign recal_request = recal_pending || (recal && !recal_last);
+    assign idle_free     = (state == IDLE) && !busy;
+    assign accept_pgm    = idle_free && ready && !cal_fail && pgm && !pgm_last;
+    assign accept_read   = idle_free && ready && !cal_fail && !pgm && rd;
+    assign accept_recal  = idle_free && recal_request && !accept_pgm && !accept_read;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= WAIT_RESET;
-            release_sync <= 2'b00;
-            trial_bit    <= 6'd0;
-            low_code     <= 6'd0;
-            margin_code  <= 6'd0;
-            data_read    <= 1'b0;
-            pgm_row      <= 4'd0;
-            pgm_col      <= 3'd0;
-            dout         <= 8'd0;
-            ready        <= 1'b0;
-            cal_fail     <= 1'b0;
-            busy         <= 1'b0;
-            code         <= 6'd0;
-            row          <= 16'd0;
-            rep          <= 1'b0;
-            rden         <= 1'b0;
-            wwl          <= 1'b0;
-            pre_off      <= 1'b0;
-            psel         <= 8'd0;
-            cb           <= 6'd0;
+            state         <= WAIT_RESET;
+            release_sync  <= 2'b00;
+            trial_bit     <= 6'd0;
+            low_code      <= 6'd0;
+            margin_code   <= 6'd0;
+            data_read     <= 1'b0;
+            pgm_row       <= 4'd0;
+            pgm_col       <= 3'd0;
+            // A recal held high through reset is no new request, since reset calibrates anyway
+            recal_last    <= 1'b1;
+            // Likewise a pgm held high through reset starts no program
+            pgm_last      <= 1'b1;
+            recal_pending <= 1'b0;
+            dout          <= 8'd0;
+            ready         <= 1'b0;
+            cal_fail      <= 1'b0;
+            busy          <= 1'b0;
+            code          <= 6'd0;
+            row           <= 16'd0;
+            rep           <= 1'b0;
+            rden          <= 1'b0;
+            wwl           <= 1'b0;
+            pre_off       <= 1'b0;
+            psel          <= 8'd0;
+            cb            <= 6'd0;
         end else begin
             // Synchronise the reset release
             release_sync <= {release_sync[0], 1'b1};
+
+            // Keep a rising recal until an idle edge takes it
+            recal_last    <= recal;
+            pgm_last      <= pgm;
+            recal_pending <= recal_request && !accept_recal;
 
             // Capture the byte of the read that ends here
             if (data_read)
@@ -121,9 +148,12 @@ module hf_ctrl (
                         rden        <= 1'b0;
                         cb          <= 6'd0;
                         ready       <= 1'b1;
-                        cal_fail    <= found[6] || (found < 7'd16);
+                        cal_fail    <= found_bad;
                         code        <= found[6] ? 6'd63 : found[5:0];
                         margin_code <= 6'(twice_found / 8'd3);
+                        // Clear the last byte when a recalibration fails, as reset does
+                        if (found_bad)
+                            dout <= 8'd0;
                     end
                 end
 
@@ -136,12 +166,34 @@ module hf_ctrl (
                         busy    <= 1'b1;
                         pgm_row <= addr;
                         pgm_col <= pcol;
-                    end else if (accept_read) begin
-                        row       <= 16'd1 << addr;
+                    end else if (accept_recal) begin
+                        // Rerun the trials, keeping the old code on its output until the end
+                        state     <= CALIBRATE;
+                        trial_bit <= 6'b100000;
+                        low_code  <= 6'd0;
+                        ready     <= 1'b0;
+                        cal_fail  <= 1'b0;
+                        rep       <= 1'b1;
                         rden      <= 1'b1;
-                        cb        <= margin ? margin_code : code;
-                        data_read <= 1'b1;
+                        cb        <= 6'b100000;
+                    end else if (accept_read) begin
+                        row  <= 16'd1 << addr;
+                        rden <= 1'b1;
+                        cb   <= margin ? margin_code : code;
+                        if (margin) begin
+                            state <= MARGIN_HOLD;
+                            busy  <= 1'b1;
+                        end else begin
+                            data_read <= 1'b1;
+                        end
                     end
+                end
+
+                // Hold row, rden and cb over the edge, so the margin read evaluates a second cycle
+                MARGIN_HOLD: begin
+                    state     <= IDLE;
+                    busy      <= 1'b0;
+                    data_read <= 1'b1;
                 end
 
                 PGM_RDEN_OFF: begin
@@ -203,6 +255,14 @@ module hf_ctrl (
                 end
             endcase
         end
+    end
+
+    // Raise extend on the falling edge, so it never moves near a rising edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            extend <= 1'b0;
+        else
+            extend <= (state == MARGIN_HOLD);
     end
 
 endmodule

@@ -9,6 +9,8 @@ module hf_model (
     input  logic        rden,
     input  logic        wwl,
     input  logic        pre_off,
+    input  logic        extend,
+    input  logic        ready,    // gates only hf_dly's idle cycles in hf_top, so unused here
     input  logic [7:0]  psel,
     input  logic [5:0]  cb,
     output logic [7:0]  q,
@@ -42,10 +44,14 @@ module hf_model (
     // Read-phase state
     logic [5:0] code_on = 6'd0;
     logic       rden_held = 1'b0;
+    bit         evaluating = 1'b0;
+    bit         carried = 1'b0;
     int         cycle = 0;
     real        cross_ns [0:COLUMNS-1];
+    realtime    extend_moved_ns = -1000.0;
     event       cycle_start;
     event       bitlines_released;
+    event       latches_closed;
 
     initial begin
         q = 8'd0;
@@ -211,10 +217,21 @@ module hf_model (
         return tau * $ln(final_v / (final_v - v_trip[column])) * 1e9;
     endfunction
 
-    // Start a cycle at each rising edge, where every latch holds and PRE grounds the bitlines
+    // Start a cycle at each rising edge, where every latch holds and PRE grounds the bitlines.
+    // With extend high over the edge, hf_top keeps eval high, so the bitlines stay released,
+    // the latches stay open and the read goes on evaluating through the new cycle.
     always @(posedge clk) begin
         disable phases;
         cycle = cycle + 1;
+        carried = extend && rden && evaluating;
+        if (extend && !carried)
+            order_errors++;
+        if ($realtime - extend_moved_ns < 10.0)
+            order_errors++;
+        if (!carried) begin
+            evaluating = 1'b0;
+            -> latches_closed;
+        end
         -> cycle_start;
     end
 
@@ -226,13 +243,14 @@ module hf_model (
             rden_held = rden;
         end
         #(t2_ns - t1_ns);
-        if (rden) begin
+        if (rden && !carried) begin
             if (!table_loaded)
                 $fatal(1, "hf_model: read before load_table");
             for (int c = 0; c < COLUMNS; c++)
                 cross_ns[c] = crossing_ns(c, code_on);
             q = 8'd0;
             q_rep = 1'b0;
+            evaluating = 1'b1;
             -> bitlines_released;
         end
     end
@@ -248,7 +266,7 @@ module hf_model (
                     q[c] = 1'b1;
             end
         end
-        always @(posedge clk) disable settle;
+        always @(latches_closed) disable settle;
     end
 
     // Blow every fuse whose cell sees its program word line, PRE off and its PSEL together
@@ -293,5 +311,23 @@ module hf_model (
     // RDEN may rise only after PRE has held the bitline for a whole cycle since a program pulse
     always @(negedge pre_off) pre_return_cycle = cycle;
     always @(posedge rden) if (cycle - pre_return_cycle < 1) order_errors++;
+
+    // Extend hazards, counted like the program-order ones. extend must move only while the
+    // clock is low and at least 10 ns before a rising edge, and a read carried over an edge
+    // must keep its row, code and RDEN, with no program select beside it.
+    always @(extend) begin
+        if (clk === 1'b1)
+            order_errors++;
+        extend_moved_ns = $realtime;
+    end
+    always @(row, rep, cb) if (extend) order_errors++;
+    always @(wwl, pre_off, psel) if (extend && (wwl || pre_off || (|psel))) order_errors++;
+    always @(negedge rden) begin
+        if (carried) begin
+            order_errors++;
+            evaluating = 1'b0;
+            -> latches_closed;
+        end
+    end
 
 endmodule

@@ -34,6 +34,12 @@ proc fuseLine {variant r c} {
     if {$r == 15 && $c == 7} {
         return "$name $nodes fuse_px VSS hf_benchfuse rprog=100k"
     }
+    # A weak programmed fuse, about 1.2 R_ref, reads '1' in a normal read and '0' in a
+    # margin read at every corner, so the margin read of row 15 differs from its normal
+    # read in bit 0.
+    if {$r == 15 && $c == 0} {
+        return "$name $nodes fuse_pb VSS hf_benchfuse rprog=12k"
+    }
     set control [expr {($r + $c) % 2 == 0 ? "fuse_pa" : "fuse_pb"}]
     return "$name $nodes $control VSS hf_benchfuse"
 }

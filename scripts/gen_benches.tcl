@@ -106,7 +106,8 @@ set bench_levels [concat $levels tb/hf_array_bench.spice tb/hf_benchfuse.spice t
 set calibration_levels [concat $levels tb/hf_array_cal.spice tb/hf_ctrl_cosim.spice]
 
 # Write the shared part of a chip-level deck
-proc common_deck {title clock_cycles controls includes} {
+# A final rise, when given, raises the clock once more after the last cycle and holds it high.
+proc common_deck {title clock_cycles controls includes {final_rise ""}} {
     global period
     set lines [list $title ""]
     lappend lines "* levels"
@@ -126,23 +127,26 @@ proc common_deck {title clock_cycles controls includes} {
         lappend points "${rise}n" 0 "[expr {$rise + 0.5}]n" "{vdd}"
         lappend points "[expr {$rise + $period / 2}]n" "{vdd}" "[expr {$rise + $period / 2 + 0.5}]n" 0
     }
+    if {$final_rise ne ""} {
+        lappend points "${final_rise}n" 0 "[expr {$final_rise + 0.5}]n" "{vdd}"
+    }
     lappend lines [card "vclk clk_src 0 pwl([join $points])"] "rclk clk_src clk 100" "cclk clk 0 5f" ""
 
     lappend lines "* controller in d_cosim"
-    set ports {clk rst_n rd addr0 addr1 addr2 addr3 margin pgm pcol0 pcol1 pcol2}
+    set ports {clk rst_n rd addr0 addr1 addr2 addr3 margin pgm pcol0 pcol1 pcol2 recal}
     for {set c 0} {$c < 8} {incr c} { lappend ports q$c }
     lappend ports q_rep
     for {set c 0} {$c < 8} {incr c} { lappend ports dout$c }
     lappend ports ready cal_fail busy
     for {set k 0} {$k < 6} {incr k} { lappend ports code$k }
     for {set r 0} {$r < 16} {incr r} { lappend ports row$r }
-    lappend ports rep rden wwl pre_off
+    lappend ports rep rden wwl pre_off extend
     for {set c 0} {$c < 8} {incr c} { lappend ports psel$c }
     for {set k 0} {$k < 6} {incr k} { lappend ports cb$k }
     lappend lines [card "xctrl [join $ports] hf_ctrl_cosim"] ""
 
     lappend lines "* the IP"
-    set ports {vdd vpp 0 clk rden rep wwl pre_off}
+    set ports {vdd vpp 0 clk rden rep wwl pre_off extend ready}
     for {set r 0} {$r < 16} {incr r} { lappend ports row$r }
     for {set c 0} {$c < 8} {incr c} { lappend ports psel$c }
     for {set k 0} {$k < 6} {incr k} { lappend ports cb$k }
@@ -231,8 +235,10 @@ for {set row 0} {$row < 16} {incr row} {
 }
 set program_start [expr {$pattern_start + 16}]
 set program_stop [expr {$program_start + 4}]
-set margin_high_edge [expr {$program_stop + 7}]
-set inverse_start [expr {$margin_high_edge + 2}]
+# The first read after the program is taken five edges after pgm falls, and the margin read
+# after it takes two cycles.
+set margin_high_edge [expr {$program_stop + 6}]
+set inverse_start [expr {$margin_high_edge + 3}]
 set inverse_edges {}
 for {set row 0} {$row < 16} {incr row} {
     lappend inverse_edges [list [expr {$inverse_start + $row}] $row 0]
@@ -243,10 +249,17 @@ set margin_low_edges {}
 for {set k $program_stop} {$k < $margin_high_edge} {incr k} {
     lappend margin_low_edges [list $k 15 0]
 }
-# Switch the bench fuses once the margin-high read has latched, and stop the clock after the last read
-set switch_time [expr {[edge [expr {$margin_high_edge + 1}]] + 10}]
+# Switch the bench fuses once the margin-high read has latched and its word line has fallen,
+# and stop the clock after the last read. At slow the word line is off and the bitline
+# discharged about 15 ns after the edge that ends the read, and a fuse switched at 10 ns
+# put 85 uA through the weak cell of row 15. Standby is taken with the clock stopped low,
+# then once more after one last rise with it stopped high.
+set switch_time [expr {[edge [expr {$margin_high_edge + 2}]] + 25}]
 set clock_cycles [expr {$inverse_start + 17}]
-set stop [expr {[edge $clock_cycles] + 350}]
+set standby_low [list [expr {[edge $clock_cycles] + 50}] [expr {[edge $clock_cycles] + 250}]]
+set final_rise [lindex $standby_low 1]
+set standby_high [list [expr {$final_rise + 50}] [expr {$final_rise + 250}]]
+set stop [lindex $standby_high 1]
 
 lassign [request_histories [concat $pattern_edges $margin_low_edges [list [list $margin_high_edge 15 1]] $inverse_edges]] rd margin addr_changes
 array set addr $addr_changes
@@ -261,8 +274,9 @@ lappend controls pgm [history 0 [list $pgm_start 1 $pgm_stop 0]]
 foreach name {pcol0 pcol1 pcol2} {
     lappend controls $name [history 1 {}]
 }
+lappend controls recal [history 0 {}]
 
-set lines [common_deck "hayfuse chip testbench" $clock_cycles $controls $bench_levels]
+set lines [common_deck "hayfuse chip testbench" $clock_cycles $controls $bench_levels $final_rise]
 lappend lines "* bench fuses: odd cells programmed, then the inverse; cell (15, 7) blows after its pulse"
 lappend lines "vfuse_pa fuse_pa 0 pwl(0 0 ${switch_time}n 0 [expr {$switch_time + 20}]n 1)"
 lappend lines "vfuse_pb fuse_pb 0 pwl(0 1 ${switch_time}n 1 [expr {$switch_time + 20}]n 0)"
@@ -297,11 +311,13 @@ foreach request $inverse_edges {
 }
 set programmed [expr {[pattern_byte 15 0] | 0x80}]
 puts $channel "first_permitted $program_stop [expr {$margin_high_edge - 1}] $programmed margin"
-puts $channel "read [expr {$margin_high_edge + 2}] $programmed margin"
+# The weak fuse (15, 0) reads '0' with margin high
+puts $channel "read [expr {$margin_high_edge + 3}] [expr {$programmed & 0xfe}] margin"
 puts $channel "read_window [edge 3] [edge $program_start]"
 puts $channel "read_window_after_busy [edge $program_stop] $stop"
 puts $channel "supply_window [edge $pattern_start] [edge [expr {$pattern_start + 16}]]"
-puts $channel "standby_window [expr {$stop - 300}] $stop"
+puts $channel "standby_window [join $standby_low]"
+puts $channel "standby_high_window [join $standby_high]"
 close $channel
 puts "wrote tb/chip_schedule.txt"
 
@@ -315,7 +331,7 @@ set controls [list rst_n [history 0 [list $reset_release 1]] rd [merge $rd] marg
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend controls addr$bit [merge $addr($bit)]
 }
-foreach name {pgm pcol0 pcol1 pcol2} {
+foreach name {pgm pcol0 pcol1 pcol2 recal} {
     lappend controls $name [history 0 {}]
 }
 set cal_cycles [expr {$cal_normal_edge + 3}]
@@ -370,7 +386,7 @@ set controls [list rst_n [history 0 [list $reset_release 1 $reset_again 0 $secon
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend controls addr$bit [merge $addr($bit)]
 }
-foreach name {pgm pcol0 pcol1 pcol2} {
+foreach name {pgm pcol0 pcol1 pcol2 recal} {
     lappend controls $name [history 0 {}]
 }
 

@@ -125,6 +125,52 @@ foreach corner $corners {
 }
 write_csv [file join $output reference_spread.csv] {corner r_ref_ohm code threshold_ohm err_pct status} $rows
 
+# Calibrate on one corner's table, move to another's and recalibrate there, for every pair
+say "recalibration between every pair of corner tables"
+set rows {}
+set recal_misses {}
+set befores {}
+set afters {}
+foreach from $corners {
+    foreach to $corners {
+        if {$from eq $to} {
+            continue
+        }
+        set run [model recal_${from}_$to +table=[file join $output tables hf_model_$from.tbl] \
+            +far_table=[file join $output tables hf_model_$to.tbl]]
+        set reference [dict get $tables $to r_ref]
+        set code [lindex [dict get $run codes] 0]
+        set before [hfmodel::column_threshold [dict get $run sweeps "0 $code before"] 0]
+        set before_pct [hfmodel::percent $before $reference]
+        lappend befores $before_pct
+        set recal_code [lindex [dict get $run recal_codes] 0]
+        set status pass
+        if {[lindex [dict get $run recal_fails] 0]} {
+            set status cal_fail
+            set after ""
+            set after_pct ""
+        } else {
+            set after [hfmodel::column_threshold [dict get $run sweeps "0 $recal_code after"] 0]
+            set after_pct [hfmodel::percent $after $reference]
+            lappend afters $after_pct
+            if {abs($after_pct) > $limit_pct} {
+                set status miss
+            }
+            set after [format %.1f $after]
+            set after_pct [format %.3f $after_pct]
+        }
+        if {$status ne "pass"} {
+            lappend recal_misses "$from to $to, code $recal_code ($status)"
+        }
+        lappend rows [list $from $to [format %.1f $reference] $code [format %.1f $before] \
+            [format %.3f $before_pct] $recal_code $after $after_pct $status]
+        say [format "%-4s to %-4s code %2d gives %+.2f%%, recalibrated code %2d gives %s%%" \
+            $from $to $code $before_pct $recal_code $after_pct]
+    }
+}
+write_csv [file join $output recalibration.csv] {from_corner to_corner r_ref_ohm code threshold_before_ohm \
+    before_err_pct recal_code threshold_after_ohm after_err_pct status} $rows
+
 # Mismatch sigmas of the pull-up bits and the sense trip, from seeded draws on transistors
 say "mismatch draws of the pull-up bits and the sense trip at typ"
 set typ [dict get $tables typ]
@@ -356,6 +402,17 @@ foreach corner $corners {
 lappend summary [format "reference spread %.0f to %.0f Ohm at five corners: %d of %d calibrations outside %.0f%%" \
     $low $high [llength $spread_misses] [expr {25 * [llength $corners]}] $limit_pct]
 foreach miss $spread_misses {
+    lappend summary "  miss: $miss"
+}
+if {[llength $afters]} {
+    set after_range [format "%.2f%% to %.2f%%" [tcl::mathfunc::min {*}$afters] [tcl::mathfunc::max {*}$afters]]
+} else {
+    set after_range "no calibration"
+}
+lappend summary [format "recalibration over %d pairs of corner tables: %.2f%% to %.2f%% against the new reference before, %s after, %d outside %.0f%%" \
+    [llength $befores] [tcl::mathfunc::min {*}$befores] [tcl::mathfunc::max {*}$befores] \
+    $after_range [llength $recal_misses] $limit_pct]
+foreach miss $recal_misses {
     lappend summary "  miss: $miss"
 }
 lappend summary [format "mismatch, %d samples at typ: worst column %.2f%% mean, %.2f%% sigma, %.2f%% largest" \

@@ -1,21 +1,30 @@
 * hf_phase read-phase logic
 
-.subckt hf_phase CLK T1 T2 RDEN_C REP_C WWL_C PREOFF_C ROW_C0 ROW_C1 ROW_C2 ROW_C3
-+ ROW_C4 ROW_C5 ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12 ROW_C13 ROW_C14
-+ ROW_C15 PSEL_C0 PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6 PSEL_C7 CB_C0 CB_C1
-+ CB_C2 CB_C3 CB_C4 CB_C5 DLY_IN PRE SRST SAEN_B PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5
-+ WWL_IN0 WWL_IN1 WWL_IN2 WWL_IN3 WWL_IN4 WWL_IN5 WWL_IN6 WWL_IN7 WWL_IN8 WWL_IN9
-+ WWL_IN10 WWL_IN11 WWL_IN12 WWL_IN13 WWL_IN14 WWL_IN15 RWL_IN0 RWL_IN1 RWL_IN2 RWL_IN3
-+ RWL_IN4 RWL_IN5 RWL_IN6 RWL_IN7 RWL_IN8 RWL_IN9 RWL_IN10 RWL_IN11 RWL_IN12 RWL_IN13
-+ RWL_IN14 RWL_IN15 RWLREP_IN RDEN_IN PSEL_IN0 PSEL_IN1 PSEL_IN2 PSEL_IN3 PSEL_IN4
-+ PSEL_IN5 PSEL_IN6 PSEL_IN7 VDD VSS
+.subckt hf_phase CLK T1 T2 RDEN_C REP_C WWL_C PREOFF_C EXTEND_C READY_C ROW_C0 ROW_C1
++ ROW_C2 ROW_C3 ROW_C4 ROW_C5 ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12
++ ROW_C13 ROW_C14 ROW_C15 PSEL_C0 PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6
++ PSEL_C7 CB_C0 CB_C1 CB_C2 CB_C3 CB_C4 CB_C5 DLY_IN PRE SRST SAEN_B PU_B0 PU_B1 PU_B2
++ PU_B3 PU_B4 PU_B5 WWL_IN0 WWL_IN1 WWL_IN2 WWL_IN3 WWL_IN4 WWL_IN5 WWL_IN6 WWL_IN7
++ WWL_IN8 WWL_IN9 WWL_IN10 WWL_IN11 WWL_IN12 WWL_IN13 WWL_IN14 WWL_IN15 RWL_IN0 RWL_IN1
++ RWL_IN2 RWL_IN3 RWL_IN4 RWL_IN5 RWL_IN6 RWL_IN7 RWL_IN8 RWL_IN9 RWL_IN10 RWL_IN11
++ RWL_IN12 RWL_IN13 RWL_IN14 RWL_IN15 RWLREP_IN RDEN_IN PSEL_IN0 PSEL_IN1 PSEL_IN2
++ PSEL_IN3 PSEL_IN4 PSEL_IN5 PSEL_IN6 PSEL_IN7 VDD VSS
 
 * Clock
-xclk clk CLK VDD VSS sg13g2_buf_2            $ two phase gates and a short wire
-xdlyin DLY_IN CLK VDD VSS sg13g2_buf_2       $ one buffer input in hf_dly
+xclk clkb CLK VDD VSS sg13g2_buf_2           $ three phase gates and a short wire
+
+* Read-phase delay input, gated
+* hf_dly draws about 45 uA while its input is high. Outside reads and calibration it is
+* cut once T2 has come, so standby does not depend on where the clock stops. t2_seen is
+* set by T2 and cleared while clk is low. DLY_IN still rises with every edge, so the
+* read timing does not move.
+xt2seen t2_seen VDD T2 clkb VDD VSS sg13g2_dlhrq_1 $ one gate input
+xdlyidle dly_idle rden rdenq VDD VSS sg13g2_nor2_1 $ one gate input
+xdlyen dly_en dly_idle READY_C t2_seen VDD VSS sg13g2_nand3_1 $ one gate input
+xdlyin DLY_IN CLK dly_en VDD VSS sg13g2_and2_2 $ one buffer input in hf_dly
 
 * Controller inputs with a wide fan-out
-xrden rden RDEN_C VDD VSS sg13g2_buf_1       $ four gate inputs
+xrden rden RDEN_C VDD VSS sg13g2_buf_1       $ five gate inputs
 xwwl wwl WWL_C VDD VSS sg13g2_buf_4          $ 16 gate inputs
 
 * Program selects
@@ -34,8 +43,12 @@ xpsel7 PSEL_IN7 PSEL_C7 VDD VSS sg13g2_buf_1 $ one level-shifter input
 * closes the window earlier, still after the edge. A clock-to-output under about 0.1 ns
 * can lift eval for less than that at the start of a burst, while no word line is on
 * and no byte is taken.
-xhold hold_n T2 clk VDD VSS sg13g2_nand2b_1  $ low from the edge until T2
-xeval eval rden hold_n VDD VSS sg13g2_and2_2 $ eight gate inputs
+xhold hold_n T2 clkb VDD VSS sg13g2_nand2b_1  $ low from the edge until T2
+* A margin read evaluates over two cycles. The controller holds EXTEND_C high from the
+* falling edge of its first cycle to that of the second, so eval does not fall at the
+* edge between them.
+xevalor eval_hold hold_n EXTEND_C VDD VSS sg13g2_or2_1 $ one gate input
+xeval eval rden eval_hold VDD VSS sg13g2_and2_2 $ two gate inputs
 xph phase eval VDD VSS sg13g2_inv_2          $ one buffer input
 
 * Precharge, sense reset and latch enable
@@ -70,13 +83,13 @@ xpu3 PU_B3 cbq3 VDD VSS sg13g2_inv_8         $ 72 unit gates, about 1.8 pF
 xpu4 PU_B4 cbq4 VDD VSS sg13g2_inv_16        $ 144 unit gates, about 3.6 pF
 xpu5 PU_B5 cbq5 VDD VSS sg13g2_inv_16        $ 288 unit gates, about 7.3 pF
 xpu5b PU_B5 cbq5 VDD VSS sg13g2_inv_16       $ in parallel, to settle before MR turns on
-xrdl rdenq rden T1 VDD VSS sg13g2_dlhq_1     $ three gate inputs
+xrdl rdenq rden T1 VDD VSS sg13g2_dlhq_1     $ four gate inputs
 xrdenout RDEN_IN rden rdenq VDD VSS sg13g2_or2_2 $ one level-shifter input
 
 * Read word-line window, from T1 until PRE has risen after the next rising edge
 * The old word line falls only once PRE has started to turn on, so the selected intact
 * fuse no longer carries the whole read current when MR's gate charge leaves through it.
-xwlpre wl_stop_n clk PRE VDD VSS sg13g2_nand2_1 $ one gate input
+xwlpre wl_stop_n clkb PRE VDD VSS sg13g2_nand2_1 $ one gate input
 xwlgate wl_on T1 wl_stop_n VDD VSS sg13g2_or2_1 $ one gate input
 * The window takes the read enable latched at T1, so it stays open past the edge that
 * ends a burst and stays shut through a program, where PRE may be held off and wl_on high.

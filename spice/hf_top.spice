@@ -1,20 +1,20 @@
 * hayfuse top level
 
-.subckt hf_top VDD VPP VSS CLK RDEN_C REP_C WWL_C PREOFF_C ROW_C0 ROW_C1 ROW_C2 ROW_C3
-+ ROW_C4 ROW_C5 ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12 ROW_C13 ROW_C14
-+ ROW_C15 PSEL_C0 PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6 PSEL_C7 CB_C0 CB_C1
-+ CB_C2 CB_C3 CB_C4 CB_C5 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q_REP
+.subckt hf_top VDD VPP VSS CLK RDEN_C REP_C WWL_C PREOFF_C EXTEND_C READY_C ROW_C0
++ ROW_C1 ROW_C2 ROW_C3 ROW_C4 ROW_C5 ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12
++ ROW_C13 ROW_C14 ROW_C15 PSEL_C0 PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6
++ PSEL_C7 CB_C0 CB_C1 CB_C2 CB_C3 CB_C4 CB_C5 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q_REP
 
 * read phases and row gating
-xphase CLK T1 T2 RDEN_C REP_C WWL_C PREOFF_C ROW_C0 ROW_C1 ROW_C2 ROW_C3 ROW_C4 ROW_C5
-+ ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12 ROW_C13 ROW_C14 ROW_C15 PSEL_C0
-+ PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6 PSEL_C7 CB_C0 CB_C1 CB_C2 CB_C3 CB_C4
-+ CB_C5 DLY_IN PRE SRST SAEN_B PU_B0 PU_B1 PU_B2 PU_B3 PU_B4 PU_B5 WWL_IN0 WWL_IN1
-+ WWL_IN2 WWL_IN3 WWL_IN4 WWL_IN5 WWL_IN6 WWL_IN7 WWL_IN8 WWL_IN9 WWL_IN10 WWL_IN11
-+ WWL_IN12 WWL_IN13 WWL_IN14 WWL_IN15 RWL_IN0 RWL_IN1 RWL_IN2 RWL_IN3 RWL_IN4 RWL_IN5
-+ RWL_IN6 RWL_IN7 RWL_IN8 RWL_IN9 RWL_IN10 RWL_IN11 RWL_IN12 RWL_IN13 RWL_IN14 RWL_IN15
-+ RWLREP_IN RDEN_IN PSEL_IN0 PSEL_IN1 PSEL_IN2 PSEL_IN3 PSEL_IN4 PSEL_IN5 PSEL_IN6
-+ PSEL_IN7 VDD VSS hf_phase
+xphase CLK T1 T2 RDEN_C REP_C WWL_C PREOFF_C EXTEND_C READY_C ROW_C0 ROW_C1 ROW_C2
++ ROW_C3 ROW_C4 ROW_C5 ROW_C6 ROW_C7 ROW_C8 ROW_C9 ROW_C10 ROW_C11 ROW_C12 ROW_C13
++ ROW_C14 ROW_C15 PSEL_C0 PSEL_C1 PSEL_C2 PSEL_C3 PSEL_C4 PSEL_C5 PSEL_C6 PSEL_C7 CB_C0
++ CB_C1 CB_C2 CB_C3 CB_C4 CB_C5 DLY_IN PRE SRST SAEN_B PU_B0 PU_B1 PU_B2 PU_B3 PU_B4
++ PU_B5 WWL_IN0 WWL_IN1 WWL_IN2 WWL_IN3 WWL_IN4 WWL_IN5 WWL_IN6 WWL_IN7 WWL_IN8 WWL_IN9
++ WWL_IN10 WWL_IN11 WWL_IN12 WWL_IN13 WWL_IN14 WWL_IN15 RWL_IN0 RWL_IN1 RWL_IN2 RWL_IN3
++ RWL_IN4 RWL_IN5 RWL_IN6 RWL_IN7 RWL_IN8 RWL_IN9 RWL_IN10 RWL_IN11 RWL_IN12 RWL_IN13
++ RWL_IN14 RWL_IN15 RWLREP_IN RDEN_IN PSEL_IN0 PSEL_IN1 PSEL_IN2 PSEL_IN3 PSEL_IN4
++ PSEL_IN5 PSEL_IN6 PSEL_IN7 VDD VSS hf_phase
 xdly DLY_IN T1 T2 VDD VSS hf_dly
 
 * level shifters

@@ -43,7 +43,13 @@ set raw [hfmeas::read_wrdata [file join $folder chip_raw.dat]]
 set time [dict get $logic time]
 
 # Linearize pads a cut-short run with zeros, so the unresampled data must reach the end
-set stop [expr {[lindex $schedule(standby_window) 1] * 1e-9}]
+foreach key {standby_window standby_high_window} {
+    if {![info exists schedule($key)] || [llength $schedule($key)] != 2} {
+        puts stderr "chip: tb/chip_schedule.txt has no $key"
+        exit 1
+    }
+}
+set stop [expr {max([lindex $schedule(standby_window) 1], [lindex $schedule(standby_high_window) 1]) * 1e-9}]
 if {[lindex [dict get $raw time] end] < $stop - 1e-12} {
     puts stderr "chip: the run ends at [lindex [dict get $raw time] end] s, before $stop s"
     exit 1
@@ -131,10 +137,14 @@ lassign $schedule(supply_window) t0 t1
 set t0 [expr {$t0 * 1e-9}]
 set t1 [expr {$t1 * 1e-9}]
 set idd [expr {[hfmeas::average $time [dict get $logic qdd] $t0 $t1] + [hfmeas::average $time [dict get $logic qpp] $t0 $t1]}]
-lassign $schedule(standby_window) t0 t1
-set t0 [expr {$t0 * 1e-9}]
-set t1 [expr {$t1 * 1e-9}]
-set standby [expr {[hfmeas::average $time [dict get $logic qdd] $t0 $t1] + [hfmeas::average $time [dict get $logic qpp] $t0 $t1]}]
+# Standby with the clock stopped low and stopped high, and the worse of the two
+foreach {name key} {low standby_window high standby_high_window} {
+    lassign $schedule($key) t0 t1
+    set t0 [expr {$t0 * 1e-9}]
+    set t1 [expr {$t1 * 1e-9}]
+    set standby_$name [expr {[hfmeas::average $time [dict get $logic qdd] $t0 $t1] + [hfmeas::average $time [dict get $logic qpp] $t0 $t1]}]
+}
+set standby [hfmeas::worst [list $standby_low $standby_high]]
 
 # Thin-oxide stress over the whole run
 set thin [hfmeas::peak [dict get $raw time] [dict get $raw thin] [lindex [dict get $raw time] 0] [lindex [dict get $raw time] end]]
@@ -152,6 +162,8 @@ puts "cal_cycles = $cal_cycles"
 puts "read_peak_ua = [format %.3f [expr {$peak * 1e6}]]"
 puts "idd_read_ma = [format %.4f [expr {$idd * 1e3}]]"
 puts "standby_ua = [format %.4f [expr {$standby * 1e6}]]"
+puts "standby_clock_low_ua = [format %.4f [expr {$standby_low * 1e6}]]"
+puts "standby_clock_high_ua = [format %.4f [expr {$standby_high * 1e6}]]"
 puts "thin_max_v = [format %.4f $thin]"
 puts "margin_ok = $margin_ok"
 puts "chip_code = $code"

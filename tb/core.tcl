@@ -171,15 +171,17 @@ if {![regexp -line {^\.model\s+ctrl_rtl\s+d_cosim\s.*\mdelay=(\S+)n\s*$} $cosim 
 }
 set delays [list fast $fast_delay 2ns 2.0]
 
-# Build the read schedule as {read row code}, one step a cycle
-# Four reads of the intact row 0 (code, code, margin, code) are followed by the programmed
-# row 1 and row 0 again, so a read follows each row in both orders.
-set plan [list {0 0 0} {0 0 0} [list 1 0 $code] [list 1 0 $code] [list 1 0 $margin_code] \
-    [list 1 0 $code] [list 1 1 $code] [list 1 0 $code] {0 0 0}]
+# Build the read schedule as {read row code extend}, one step a cycle
+# Two reads of the intact row 0 at the code and one at the margin code over two cycles
+# are followed by the programmed row 1 and row 0 again, so a read follows each row in
+# both orders.
+set plan [list {0 0 0 0} {0 0 0 0} [list 1 0 $code 0] [list 1 0 $code 0] \
+    [list 1 0 $margin_code 1] [list 1 0 $margin_code 0] [list 1 0 $code 0] \
+    [list 1 1 $code 0] [list 1 0 $code 0] {0 0 0 0}]
 set cycles [llength $plan]
 set stop [expr {$first_edge + $cycles * $period}]
 set first_read 2
-set expected {0 0 0 0 1 0}
+set expected {0 0 0 0 0 1 0}
 
 # Return a PWL source of one controller output, changing delay ns after each edge
 proc controller_pwl {name values delay} {
@@ -262,9 +264,15 @@ set rows1 {}
 for {set bit 0} {$bit < 6} {incr bit} {
     set cb($bit) {}
 }
+# ready is low in the first cycle only, as at the end of calibration, so that hf_dly runs
+# once and clears the code and RDEN latches before its input is gated
+set extend {}
+set ready {}
 foreach step $plan {
-    lassign $step read row value
+    lassign $step read row value stretch
     lappend rden $read
+    lappend extend $stretch
+    lappend ready [expr {[llength $ready] > 0}]
     lappend rows0 [expr {$read && $row == 0}]
     lappend rows1 [expr {$read && $row == 1}]
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -274,10 +282,13 @@ foreach step $plan {
 
 # Write the read-cycle deck with the controller's outputs delay ns after each edge
 proc read_deck {delay data} {
-    global code circuit rden rows0 rows1 cb stop
+    global code circuit rden rows0 rows1 cb stop extend ready period
     set deck [head "core read cycles at code $code, controller outputs $delay ns after each edge"]
     append deck "\n* controller outputs\n"
     append deck [controller_pwl rden_c $rden $delay]
+    # extend comes from a falling-edge flip-flop of the controller
+    append deck [controller_pwl extend_c $extend [expr {$delay + $period / 2}]]
+    append deck [controller_pwl ready_c $ready $delay]
     append deck [controller_pwl row_c0 $rows0 $delay]
     append deck [controller_pwl row_c1 $rows1 $delay]
     for {set bit 0} {$bit < 6} {incr bit} {

@@ -4,7 +4,7 @@ namespace eval hfdeck {}
 
 # Return the ports of hf_phase in order, named as the nets of hf_top
 proc hfdeck::phase_ports {} {
-    set ports {clk t1 t2 rden_c rep_c wwl_c preoff_c}
+    set ports {clk t1 t2 rden_c rep_c wwl_c preoff_c extend_c ready_c}
     for {set r 0} {$r < 16} {incr r} {
         lappend ports row_c$r
     }

@@ -228,7 +228,7 @@ cclk clk 0 5f
 vhigh high 0 $vdd
 vlow low 0 0
 "
-    set nets [hfdeck::tie [concat {wwl_c preoff_c} [hfdeck::group row_c 1 15] [hfdeck::group psel_c 0 7]] low]
+    set nets [hfdeck::tie [concat {wwl_c preoff_c extend_c ready_c} [hfdeck::group row_c 1 15] [hfdeck::group psel_c 0 7]] low]
     set nets [dict merge $nets [hfdeck::tie [concat {rden_c rep_c row_c0} [hfdeck::group cb_c 0 5]] high]]
     append deck [hfdeck::phase $nets]
     append deck "\n* PRE drives the gates of nine precharge devices\n"

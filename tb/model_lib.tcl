@@ -188,6 +188,53 @@ proc hfmodel::percent {value reference} {
     return [expr {($value - $reference) / $reference * 100.0}]
 }
 
+# Far end of the operating range from a corner: the other temperature extreme, and the
+# other supply limit
+proc hfmodel::far_point {temp vdd} {
+    foreach number [list $temp $vdd] {
+        if {![string is double -strict $number]} {
+            error "hfmodel: '$number' is not a number"
+        }
+    }
+    if {$temp < -40 || $temp > 125 || $vdd < 1.08 || $vdd > 1.32} {
+        error "hfmodel: $temp C and $vdd V lie outside the operating range"
+    }
+    return [list [expr {$temp <= 27 ? 125 : -40}] [expr {$vdd >= 1.2 ? 1.08 : 1.32}]]
+}
+
+# Copy a sign-off header's text with its temperature and supply changed
+# Each must stand once on a line of its own, so that no other setting moves with it.
+proc hfmodel::far_header {text temp vdd} {
+    foreach number [list $temp $vdd] {
+        if {![string is double -strict $number]} {
+            error "hfmodel: '$number' is not a number"
+        }
+    }
+    set lines {}
+    set temps 0
+    set supplies 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.temp\M} $line]} {
+            if {![regexp -nocase {^\s*\.temp\s+(\S+)\s*$} $line -> value] || ![string is double -strict $value]} {
+                error "hfmodel: unreadable temperature line '$line'"
+            }
+            incr temps
+            set line ".temp $temp"
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            if {![regexp -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value] || ![string is double -strict $value]} {
+                error "hfmodel: unreadable supply line '$line'"
+            }
+            incr supplies
+            set line ".param vdd=$vdd"
+        }
+        lappend lines $line
+    }
+    if {$temps != 1 || $supplies != 1} {
+        error "hfmodel: the header holds $temps .temp and $supplies vdd lines, not one of each"
+    }
+    return [join $lines "\n"]
+}
+
 # Write the Icarus testbench that runs hf_ctrl with hf_model
 proc hfmodel::write_bench {path} {
     set channel [open $path w]
@@ -203,6 +250,7 @@ module hf_model_bench;
     logic        margin = 1'b0;
     logic        pgm = 1'b0;
     logic [2:0]  pcol = 3'd0;
+    logic        recal = 1'b0;
     real         half_period = 50.0;
 
     logic [7:0]  q;
@@ -217,6 +265,7 @@ module hf_model_bench;
     logic        ctrl_rden;
     logic        ctrl_wwl;
     logic        ctrl_pre_off;
+    logic        ctrl_extend;
     logic [7:0]  ctrl_psel;
     logic [5:0]  ctrl_cb;
 
@@ -228,9 +277,10 @@ module hf_model_bench;
 
     hf_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .rd(rd), .addr(addr), .margin(margin), .pgm(pgm), .pcol(pcol),
-        .q(q), .q_rep(q_rep), .dout(dout), .ready(ready), .cal_fail(cal_fail), .busy(busy),
-        .code(code), .row(ctrl_row), .rep(ctrl_rep), .rden(ctrl_rden), .wwl(ctrl_wwl),
-        .pre_off(ctrl_pre_off), .psel(ctrl_psel), .cb(ctrl_cb)
+        .recal(recal), .q(q), .q_rep(q_rep), .dout(dout), .ready(ready), .cal_fail(cal_fail),
+        .busy(busy), .code(code), .row(ctrl_row), .rep(ctrl_rep), .rden(ctrl_rden),
+        .wwl(ctrl_wwl), .pre_off(ctrl_pre_off), .extend(ctrl_extend), .psel(ctrl_psel),
+        .cb(ctrl_cb)
     );
 
     hf_model model (
@@ -240,12 +290,15 @@ module hf_model_bench;
         .rden(direct ? 1'b1 : ctrl_rden),
         .wwl(direct ? 1'b0 : ctrl_wwl),
         .pre_off(direct ? 1'b0 : ctrl_pre_off),
+        .extend(direct ? 1'b0 : ctrl_extend),
+        .ready(ready),
         .psel(direct ? 8'd0 : ctrl_psel),
         .cb(direct ? direct_code : ctrl_cb),
         .q(q), .q_rep(q_rep)
     );
 
     string       table_path;
+    string       far_table;
     string       draws;
     real         r_ref;
     real         span = 0.25;
@@ -271,6 +324,37 @@ module hf_model_bench;
         if (!ready)
             $fatal(1, "hf_model_bench: calibration did not finish in 20 cycles");
         $display("model_code %0d %0d", code, cal_fail);
+    endtask
+
+    // Request a recalibration at 10 MHz for one cycle and report the code and the edges to ready
+    task recalibrate();
+        int edges;
+        @(posedge clk);
+        #1;
+        direct = 1'b0;
+        half_period = 50.0;
+        repeat (2) @(posedge clk);
+        #1;
+        recal = 1'b1;
+        @(posedge clk);
+        #1;
+        recal = 1'b0;
+        edges = 1;
+        while (ready && edges < 3) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        if (ready)
+            $fatal(1, "hf_model_bench: the controller took no recalibration");
+        while (!ready && edges < 20) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        if (!ready)
+            $fatal(1, "hf_model_bench: recalibration did not finish in 20 cycles");
+        $display("model_recal %0d %0d %0d", code, cal_fail, edges);
     endtask
 
     // Read row 0 of every column with a slow clock, so each read settles as in a DC sweep
@@ -335,6 +419,19 @@ module hf_model_bench;
                 if (sweep_mask[c])
                     sweep(c);
 
+            // Move to the far table at the old code, then recalibrate there
+            if ($value$plusargs("far_table=%s", far_table)) begin
+                model.load_table(far_table);
+                $display("stage before");
+                sweep(code);
+                recalibrate();
+                $display("stage after");
+                if (!cal_fail)
+                    sweep(code);
+                $display("stage end");
+                model.load_table(table_path);
+            end
+
             // Undo the draws before the next sample
             if (draw_file != 0)
                 model.load_table(table_path);
@@ -387,10 +484,13 @@ proc hfmodel::run_image {image log arguments} {
     return $text
 }
 
-# Parse a model run: calibrated codes and cal_fail flags by sample, and sweeps by sample and code
+# Parse a model run: calibrated codes and cal_fail flags by sample, sweeps by sample and code,
+# and the recalibration on a far table with its sweeps keyed by sample, code and stage
 proc hfmodel::parse_run {text} {
-    set result [dict create codes {} fails {} sweeps [dict create]]
+    set result [dict create codes {} fails {} sweeps [dict create] recal_codes {} recal_fails {} \
+        recal_edges {}]
     set sample -1
+    set stage ""
     foreach line [split $text "\n"] {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
@@ -401,13 +501,30 @@ proc hfmodel::parse_run {text} {
                 dict lappend result codes [lindex $fields 1]
                 dict lappend result fails [lindex $fields 2]
             }
+            stage {
+                if {[llength $fields] != 2 || [lindex $fields 1] ni {before after end}} {
+                    error "hfmodel: garbled stage line '$line'"
+                }
+                set stage [expr {[lindex $fields 1] eq "end" ? "" : [lindex $fields 1]}]
+            }
+            model_recal {
+                lassign $fields - code fail edges
+                if {[llength $fields] != 4 || ![string is integer -strict $code] || $fail ni {0 1}
+                        || ![string is integer -strict $edges]} {
+                    error "hfmodel: garbled recalibration line '$line'"
+                }
+                dict lappend result recal_codes $code
+                dict lappend result recal_fails $fail
+                dict lappend result recal_edges $edges
+            }
             sweep {
                 lassign $fields - code resistance byte
                 if {![string is double -strict $resistance] || ![regexp {^[01]{8}$} $byte]} {
                     error "hfmodel: garbled sweep line '$line'"
                 }
+                set key [string trim "$sample $code $stage"]
                 dict update result sweeps sweeps {
-                    dict lappend sweeps "$sample $code" [list $resistance $byte]
+                    dict lappend sweeps $key [list $resistance $byte]
                 }
             }
             model_order_errors {

@@ -56,7 +56,7 @@ proc modeltrials::deck {code folder} {
     append text "vlow low 0 0\n"
 
     append text "\n* read phases and delay taps as in hf_top, no data row and no program select\n"
-    append text [hfdeck::phase [hfdeck::tie [concat {wwl_c preoff_c} [hfdeck::group row_c 0 15] [hfdeck::group psel_c 0 7]] low]]
+    append text [hfdeck::phase [hfdeck::tie [concat {wwl_c preoff_c extend_c ready_c} [hfdeck::group row_c 0 15] [hfdeck::group psel_c 0 7]] low]]
 
     append text "
 * replica word line and read switch drivers

@@ -11,13 +11,14 @@ module tb_logic;
     logic        margin = 1'b0;
     logic        pgm = 1'b0;
     logic [2:0]  pcol = 3'd0;
+    logic        recal = 1'b0;
     logic [7:0]  q;
     logic        q_rep;
     `include "hf_ctrl_dut.svh"
 
     hf_model model (
         .clk(clk), .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),
-        .psel(psel), .cb(cb), .q(q), .q_rep(q_rep)
+        .extend(extend), .ready(ready), .psel(psel), .cb(cb), .q(q), .q_rep(q_rep)
     );
 
     // Clock, 10 MHz
@@ -46,7 +47,8 @@ module tb_logic;
     // node S leaves ground for V_f = I_0 / G with time constant C / G, where
     //   I_0 = sum over the set bits of (i_bit + g_bit * v_trip) - i_leak
     //   G   = sum over the set bits of g_bit + 1 / (R_fuse + r_series)
-    // and a cell reads '1' when S crosses v_trip before the next rising edge.
+    // and a cell reads '1' when S crosses v_trip before the rising edge that ends the read,
+    // the next one for a normal read and the one after for a margin read.
     localparam real NEVER_OHM = 1e15;
 
     real v_trip;
@@ -57,6 +59,7 @@ module tb_logic;
     real i_bit [0:5];
     real g_bit [0:5];
     real threshold_ohm [1:63];
+    real margin_threshold_ohm [1:63];
 
     task automatic read_table(input string path);
         int    file;
@@ -99,11 +102,13 @@ module tb_logic;
             $fatal(1, "tb_logic: table %s gives %0d of the 17 read parameters", path, found);
         if (v_trip <= 0.0 || r_series < 0.0 || c_bitline <= 0.0 || t2_ns <= 0.0 || t2_ns >= 100.0)
             $fatal(1, "tb_logic: table %s has a read parameter out of range", path);
-        for (int c = 1; c <= 63; c++)
-            threshold_ohm[c] = latched_threshold(c);
+        for (int c = 1; c <= 63; c++) begin
+            threshold_ohm[c] = latched_threshold(c, 1);
+            margin_threshold_ohm[c] = latched_threshold(c, 2);
+        end
     endtask
 
-    function automatic bit expect_bit(input real fuse_ohm, input int bus);
+    function automatic bit expect_bit(input real fuse_ohm, input int bus, input int cycles);
         real drive = -i_leak;
         real conductance = 1.0 / (fuse_ohm + r_series);
         real final_v;
@@ -117,18 +122,18 @@ module tb_logic;
         if (final_v <= v_trip)
             return 1'b0;
         settle_ns = 1e9 * c_bitline / conductance * $ln(final_v / (final_v - v_trip));
-        return settle_ns < 100.0 - t2_ns;
+        return settle_ns < 100.0 * cycles - t2_ns;
     endfunction
 
     // Lowest fuse that reads '1' at a code, by bisection
-    function automatic real latched_threshold(input int bus);
+    function automatic real latched_threshold(input int bus, input int cycles);
         real low = 1.0;
         real high = NEVER_OHM;
-        if (!expect_bit(high, bus))
+        if (!expect_bit(high, bus, cycles))
             return NEVER_OHM;
         repeat (100) begin
             real middle = $sqrt(low * high);
-            if (expect_bit(middle, bus))
+            if (expect_bit(middle, bus, cycles))
                 high = middle;
             else
                 low = middle;
@@ -139,7 +144,7 @@ module tb_logic;
     // Lowest code that reads the reference as '1', 64 for none
     function automatic int expect_code(input real reference_ohm);
         for (int c = 1; c <= 63; c++)
-            if (expect_bit(reference_ohm, c))
+            if (expect_bit(reference_ohm, c, 1))
                 return c;
         return 64;
     endfunction
@@ -151,10 +156,10 @@ module tb_logic;
         return $sqrt(threshold_ohm[c] * threshold_ohm[c - 1]);
     endfunction
 
-    function automatic logic [7:0] expect_byte(input int r, input int bus);
+    function automatic logic [7:0] expect_byte(input int r, input int bus, input int cycles);
         logic [7:0] b;
         for (int c = 0; c < 8; c++)
-            b[c] = expect_bit(model.r_fuse[r][c], bus);
+            b[c] = expect_bit(model.r_fuse[r][c], bus, cycles);
         return b;
     endfunction
 
@@ -162,12 +167,13 @@ module tb_logic;
     function automatic bit at_reset_values();
         return dout === 8'd0 && ready === 1'b0 && cal_fail === 1'b0 && busy === 1'b0 &&
                code === 6'd0 && row === 16'd0 && rep === 1'b0 && rden === 1'b0 &&
-               wwl === 1'b0 && pre_off === 1'b0 && psel === 8'd0 && cb === 6'd0;
+               wwl === 1'b0 && pre_off === 1'b0 && extend === 1'b0 && psel === 8'd0 &&
+               cb === 6'd0;
     endfunction
 
     function automatic string outputs_seen();
-        return $sformatf("dout %h ready %b cal_fail %b busy %b code %0d row %h rep %b rden %b wwl %b pre_off %b psel %h cb %0d",
-                         dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, psel, cb);
+        return $sformatf("dout %h ready %b cal_fail %b busy %b code %0d row %h rep %b rden %b wwl %b pre_off %b extend %b psel %h cb %0d",
+                         dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb);
     endfunction
 
     // Fill the array
@@ -190,6 +196,7 @@ module tb_logic;
         rd = 1'b0;
         pgm = 1'b0;
         margin = 1'b0;
+        recal = 1'b0;
         model.r_ref = reference_ohm;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
@@ -221,6 +228,7 @@ module tb_logic;
     endtask
 
     // Read one row, wait for its byte and return the bus used
+    // A margin read evaluates over two cycles, so its byte comes one edge later.
     task automatic read_row(input int r, input bit use_margin, output logic [7:0] value,
                             output logic [5:0] bus);
         rd = 1'b1;
@@ -232,6 +240,8 @@ module tb_logic;
         @(negedge clk);
         rd = 1'b0;
         margin = 1'b0;
+        if (use_margin)
+            @(negedge clk);
         @(posedge clk);
         #1;
         value = dout;
@@ -243,7 +253,7 @@ module tb_logic;
         logic [7:0] want [0:15];
         int errors = 0;
         for (int r = 0; r < 16; r++)
-            want[r] = expect_byte(r, bus);
+            want[r] = expect_byte(r, bus, 1);
         rd = 1'b1;
         for (int r = 0; r <= 16; r++) begin
             addr = r[3:0];
@@ -336,18 +346,26 @@ module tb_logic;
     endtask
 
     // Drive the controller to a state, assert reset there and check every output
+    // RECALIBRATE reaches CALIBRATE by a recal request, and MARGIN_HOLD is left with extend high.
     task automatic reset_in(input string state_name, input real reference_ohm);
         int cycles;
         int waited = 0;
         bit held;
+        string target;
+        target = state_name;
+        if (state_name == "RECALIBRATE")
+            target = "CALIBRATE";
         power_up(reference_ohm, cycles);
         if (state_name == "CALIBRATE" || state_name == "WAIT_RESET") begin
             rst_n = 1'b0;
             @(negedge clk);
             rst_n = 1'b1;
-        end else if (state_name == "READ") begin
+        end else if (state_name == "RECALIBRATE") begin
+            recal = 1'b1;
+        end else if (state_name == "READ" || state_name == "MARGIN_HOLD") begin
             rd = 1'b1;
             addr = 4'd6;
+            margin = state_name == "MARGIN_HOLD";
         end else if (state_name != "IDLE") begin
             pgm = 1'b1;
             addr = 4'd6;
@@ -358,13 +376,18 @@ module tb_logic;
             #20;
             waited++;
             if (state_name == "READ" ? (dut.state.name() == "IDLE" && rden)
-                                     : (dut.state.name() == state_name))
+                                     : (dut.state.name() == target))
                 break;
             // End the pulse after a few cycles to reach the closing states
             if (dut.state.name() == "PGM_PSEL_ON" && waited > 6)
                 pgm = 1'b0;
         end
         check(waited < 40, {"reach_", state_name}, $sformatf("state %s", dut.state.name()));
+        if (state_name == "MARGIN_HOLD") begin
+            @(negedge clk);
+            #5;
+            check(extend, "extend_before_reset", outputs_seen());
+        end
         rst_n = 1'b0;
         #1;
         check(at_reset_values(), {"reset_in_", state_name}, outputs_seen());
@@ -374,6 +397,8 @@ module tb_logic;
         @(negedge clk);
         rd = 1'b0;
         pgm = 1'b0;
+        margin = 1'b0;
+        recal = 1'b0;
         check(held, {"reset_held_in_", state_name}, outputs_seen());
         fill(INTACT_OHM);
     endtask
@@ -381,9 +406,10 @@ module tb_logic;
     int    targets [11] = '{16, 17, 20, 24, 29, 35, 41, 48, 55, 62, 63};
     int    low_targets [2] = '{15, 11};
     real   table_reference;
-    string states [12] = '{"WAIT_RESET", "CALIBRATE", "IDLE", "READ", "PGM_RDEN_OFF",
-                           "PGM_WWL_ON", "PGM_PRE_OFF", "PGM_PSEL_ON", "PGM_PSEL_OFF",
-                           "PGM_PRE_ON", "PGM_WWL_OFF", "PGM_RECOVER"};
+    string states [14] = '{"WAIT_RESET", "CALIBRATE", "RECALIBRATE", "IDLE", "READ",
+                           "MARGIN_HOLD", "PGM_RDEN_OFF", "PGM_WWL_ON", "PGM_PRE_OFF",
+                           "PGM_PSEL_ON", "PGM_PSEL_OFF", "PGM_PRE_ON", "PGM_WWL_OFF",
+                           "PGM_RECOVER"};
     string table_path;
     logic [7:0] value;
     logic [5:0] bus;
@@ -391,6 +417,11 @@ module tb_logic;
     int wrong_cells;
     int order_before;
     int cycles;
+    int old_code;
+    int new_code;
+    int edges;
+    bit code_held;
+    real between_ohm;
 
     initial begin
         if (!$value$plusargs("table=%s", table_path))
@@ -421,25 +452,35 @@ module tb_logic;
         blocked_reads("blocked_open");
 
         // Margin and normal codes at every usable code
+        // Column c % 8 of row 1 sits between the margin and the normal threshold. Column
+        // (c + 5) % 8 sits between the margin threshold latched after one cycle and after
+        // two, so it reads '1' only if the margin read evaluates over both cycles.
         $display("logic: normal and margin codes 16 to 63");
+        order_before = model.order_errors;
         for (int c = LOWEST_GOOD_CODE; c <= 63; c++) begin
             int m;
             want = expect_code(reference_for(c));
             m = (2 * want) / 3;
             power_up(reference_for(c), cycles);
-            // Column c % 8 of row 1 sits between the margin and the normal threshold
             fill(INTACT_OHM);
-            model.r_fuse[1][c % 8] = $sqrt(threshold_ohm[want] * threshold_ohm[m]);
+            model.r_fuse[1][c % 8] = $sqrt(threshold_ohm[want] * margin_threshold_ohm[m]);
             model.r_fuse[1][(c + 3) % 8] = HIGHEST_PROGRAMMED_OHM;
+            between_ohm = $sqrt(threshold_ohm[m] * margin_threshold_ohm[m]);
+            model.r_fuse[1][(c + 5) % 8] = between_ohm;
             read_row(1, 1'b0, value, bus);
-            check(code == want && bus == want && value === expect_byte(1, want),
+            check(code == want && bus == want && value === expect_byte(1, want, 1),
                   $sformatf("normal_read_code_%0d", c),
                   $sformatf("code %0d, cb %0d, dout %h, expected code %0d and dout %h", code, bus,
-                            value, want, expect_byte(1, want)));
+                            value, want, expect_byte(1, want, 1)));
             read_row(1, 1'b1, value, bus);
-            check(bus == m && value === expect_byte(1, m), $sformatf("margin_code_%0d", c),
-                  $sformatf("cb %0d, dout %h, expected cb %0d and dout %h", bus, value, m, expect_byte(1, m)));
+            check(bus == m && value === expect_byte(1, m, 2) && value[(c + 5) % 8] === 1'b1 &&
+                  !expect_bit(between_ohm, m, 1),
+                  $sformatf("margin_code_%0d", c),
+                  $sformatf("cb %0d, dout %h, expected cb %0d and dout %h", bus, value, m,
+                            expect_byte(1, m, 2)));
         end
+        check(model.order_errors == order_before, "margin_model_order",
+              $sformatf("%0d order errors", model.order_errors - order_before));
         fill(INTACT_OHM);
 
         // Both patterns, every row, one byte a cycle
@@ -475,8 +516,51 @@ module tb_logic;
         check(wrong_cells == 0, "program_blows_one_cell", $sformatf("%0d cells wrong", wrong_cells));
         repeat (2) @(negedge clk);
         read_row(13, 1'b0, value, bus);
-        check(value === 8'h40 && value === expect_byte(13, want), "program_read_back",
-              $sformatf("row 13 read %h, expected %h", value, expect_byte(13, want)));
+        check(value === 8'h40 && value === expect_byte(13, want, 1), "program_read_back",
+              $sformatf("row 13 read %h, expected %h", value, expect_byte(13, want, 1)));
+        fill(INTACT_OHM);
+
+        // Calibrate on the table, read, recalibrate at a lower reference and read again
+        // Cell (2, 4) sits between the thresholds of the new and the old code.
+        $display("logic: recalibration");
+        old_code = expect_code(table_reference);
+        new_code = expect_code(reference_for(old_code + 6));
+        calibrate("calibrate_before_recal", table_reference);
+        order_before = model.order_errors;
+        model.r_fuse[2][4] = $sqrt(threshold_ohm[old_code] * threshold_ohm[new_code]);
+        model.r_fuse[2][7] = HIGHEST_PROGRAMMED_OHM;
+        read_row(2, 1'b0, value, bus);
+        check(bus == old_code && value === expect_byte(2, old_code, 1) && value === 8'h80,
+              "read_before_recal", $sformatf("cb %0d, dout %h", bus, value));
+        model.r_ref = reference_for(old_code + 6);
+        recal = 1'b1;
+        @(posedge clk);
+        #1;
+        check(!ready && rep && rden && cb == 32 && code == old_code, "recal_taken", outputs_seen());
+        @(negedge clk);
+        recal = 1'b0;
+        edges = 1;
+        code_held = 1'b1;
+        while (!ready && edges < CAL_CYCLES) begin
+            @(posedge clk);
+            #1;
+            edges++;
+            if (!ready && code != old_code)
+                code_held = 1'b0;
+        end
+        @(negedge clk);
+        check(ready && !cal_fail && code == new_code && new_code != old_code && edges == 7 && code_held,
+              "recalibrate",
+              $sformatf("code %0d after %0d edges, expected %0d after 7, old code held %b", code,
+                        edges, new_code, code_held));
+        read_row(2, 1'b0, value, bus);
+        check(bus == new_code && value === expect_byte(2, new_code, 1) && value === 8'h90,
+              "read_after_recal", $sformatf("cb %0d, dout %h", bus, value));
+        read_row(2, 1'b1, value, bus);
+        check(bus == (2 * new_code) / 3 && value === expect_byte(2, (2 * new_code) / 3, 2),
+              "margin_read_after_recal", $sformatf("cb %0d, dout %h", bus, value));
+        check(model.order_errors == order_before, "recal_model_order",
+              $sformatf("%0d order errors", model.order_errors - order_before));
         fill(INTACT_OHM);
 
         // Reset in every state

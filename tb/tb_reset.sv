@@ -11,11 +11,12 @@ module tb_reset;
     logic        margin;
     logic        pgm;
     logic [2:0]  pcol;
+    logic        recal;
     logic [7:0]  q;
     logic        q_rep;
     `include "hf_ctrl_dut.svh"
 
-    localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 6 + 16 + 1 + 1 + 1 + 1 + 8 + 6;
+    localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 6 + 16 + 1 + 1 + 1 + 1 + 1 + 8 + 6;
     localparam int TRIALS = 16;
 
     int unknowns = 0;
@@ -26,7 +27,7 @@ module tb_reset;
     function automatic int unknown_bits();
         logic [OUTPUT_BITS-1:0] outputs;
         int count = 0;
-        outputs = {dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, psel, cb};
+        outputs = {dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb};
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 count++;
@@ -50,6 +51,7 @@ module tb_reset;
         margin = 1'bx;
         pgm = 1'bx;
         pcol = 3'bx;
+        recal = 1'bx;
         q = 8'bx;
         q_rep = 1'bx;
     endtask
@@ -61,6 +63,7 @@ module tb_reset;
         margin = $random(seed);
         pgm = $random(seed);
         pcol = $random(seed);
+        recal = $random(seed);
         q = $random(seed);
         q_rep = $random(seed);
     endtask

@@ -291,3 +291,84 @@ check model_refuses_garbled_and_missing_tables {
     refuses {model_run [file join $cases hf_model_incomplete.tbl]}
     refuses {model_run [file join $cases no_such_table.tbl]}
 }
+
+# Far end of the operating range at each corner
+check far_point_at_every_corner {
+    foreach {temp vdd want} {27 1.2 {125 1.08} 125 1.08 {-40 1.32} -40 1.32 {125 1.08}
+            -40 1.08 {125 1.32} 125 1.32 {-40 1.08} 27.0 1.20 {125 1.08}} {
+        if {[hfmodel::far_point $temp $vdd] ne $want} {
+            error "$temp C, $vdd V gave [hfmodel::far_point $temp $vdd], want $want"
+        }
+    }
+}
+
+check far_point_refuses_garbled_and_outside {
+    refuses {hfmodel::far_point hot 1.2}
+    refuses {hfmodel::far_point 27 {}}
+    refuses {hfmodel::far_point 150 1.2}
+    refuses {hfmodel::far_point 27 3.3}
+}
+
+# Header copy at the far point
+set far_header_text "* typ temp=27.0\n.lib models.lib mos_tt\n.option seed=1 reltol=1e-3\n.temp 27.0\n.param vdd=1.2\n.param vpp=3.3"
+
+check far_header_changes_temperature_and_supply_only {
+    set lines [split [hfmodel::far_header $far_header_text 125 1.08] "\n"]
+    set want [list "* typ temp=27.0" ".lib models.lib mos_tt" ".option seed=1 reltol=1e-3" \
+        ".temp 125" ".param vdd=1.08" ".param vpp=3.3"]
+    if {$lines ne $want} {
+        error "got [join $lines { | }]"
+    }
+}
+
+check far_header_refuses_missing_repeated_garbled {
+    refuses {hfmodel::far_header [string map {".temp 27.0\n" ""} $far_header_text] 125 1.08}
+    refuses {hfmodel::far_header [string map {".param vdd=1.2\n" ""} $far_header_text] 125 1.08}
+    refuses {hfmodel::far_header "$far_header_text\n.temp 27" 125 1.08}
+    refuses {hfmodel::far_header [string map {".temp 27.0" ".temp hot"} $far_header_text] 125 1.08}
+    refuses {hfmodel::far_header [string map {".param vdd=1.2\n.param vpp=3.3" ".param vdd=1.2 vpp=3.3"} $far_header_text] 125 1.08}
+    refuses {hfmodel::far_header $far_header_text 125 low}
+}
+
+# Recalibration lines of a model run
+check parse_run_keys_recal_sweeps_by_stage {
+    set text "sample 0\nmodel_code 51 0\nstage before\nsweep 51 1.0e4 00000001\nmodel_recal 31 0 7\nstage after\nsweep 31 2.0e4 00000001\nstage end\nhf_model_bench done"
+    set run [hfmodel::parse_run $text]
+    if {[dict get $run recal_codes] ne "31" || [dict get $run recal_fails] ne "0" || [dict get $run recal_edges] ne "7"} {
+        error "recal [dict get $run recal_codes] [dict get $run recal_fails] [dict get $run recal_edges]"
+    }
+    if {[lsort [dict keys [dict get $run sweeps]]] ne [list "0 31 after" "0 51 before"]} {
+        error "sweep keys [dict keys [dict get $run sweeps]]"
+    }
+}
+
+check parse_run_refuses_garbled_recal {
+    refuses {hfmodel::parse_run "sample 0\nmodel_code 51 0\nstage middle\nhf_model_bench done"}
+    refuses {hfmodel::parse_run "sample 0\nmodel_code 51 0\nmodel_recal 31 0\nhf_model_bench done"}
+    refuses {hfmodel::parse_run "sample 0\nmodel_code 51 0\nmodel_recal 31 2 7\nhf_model_bench done"}
+    refuses {hfmodel::parse_run "sample 0\nmodel_code 51 0\nmodel_recal x 0 7\nhf_model_bench done"}
+}
+
+# Model recalibration on a far table: S trips at 0.6 V there and the reference is 20 kOhm, so
+# the threshold at code c is 600 kOhm / c, code 51 gives 11.76 kOhm and code 31 is the lowest
+# under 20 kOhm
+check model_recalibrates_on_the_far_table {
+    set text [hfmeas::read_text [file join $cases hf_model_round.tbl]]
+    set path [file join $scratch far_round.tbl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"v_trip 0.5\n" "v_trip 0.6\n" "r_ref 10000\n" "r_ref 20000\n"} $text]
+    close $channel
+    set run [model_run [file join $cases hf_model_round.tbl] +far_table=$path]
+    if {[dict get $run codes] ne "51" || [dict get $run recal_codes] ne "31" || [dict get $run recal_edges] ne "7"} {
+        error "codes [dict get $run codes] then [dict get $run recal_codes] after [dict get $run recal_edges] edges, want 51 then 31 after 7"
+    }
+    near [hfmodel::column_threshold [dict get $run sweeps "0 51 before"] 0] 11764.7 8.0
+    near [hfmodel::column_threshold [dict get $run sweeps "0 31 after"] 0] 19354.8 12.0
+    if {[dict exists $run sweeps "0 51"]} {
+        error "a far sweep was kept as a sweep of the corner table"
+    }
+}
+
+check model_refuses_missing_far_table {
+    refuses {model_run [file join $cases hf_model_round.tbl] +far_table=[file join $cases no_such_table.tbl]}
+}

@@ -27,6 +27,7 @@ rpgm low pgm 1k
 rpcol0 low pcol0 1k
 rpcol1 low pcol1 1k
 rpcol2 low pcol2 1k
+rrecal low recal 1k
 
 * Replica stand-in, reads '1' from code 35 up
 bqrep qrep_src 0 v={vdd}*u( u(v(cb0)-{vdd/2}) + 2*u(v(cb1)-{vdd/2}) +
@@ -78,21 +79,21 @@ rq7 q7_src q7 1k
 cq7 q7 0 0.5p
 
 * Controller
-xctrl clk rst_n rd addr0 addr1 addr2 addr3 margin pgm pcol0 pcol1 pcol2 q0 q1 q2 q3 q4
-+ q5 q6 q7 q_rep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready cal_fail busy
-+ code0 code1 code2 code3 code4 code5 row0 row1 row2 row3 row4 row5 row6 row7 row8 row9
-+ row10 row11 row12 row13 row14 row15 rep rden wwl preoff psel0 psel1 psel2 psel3 psel4
-+ psel5 psel6 psel7 cb0 cb1 cb2 cb3 cb4 cb5 hf_ctrl_cosim
+xctrl clk rst_n rd addr0 addr1 addr2 addr3 margin pgm pcol0 pcol1 pcol2 recal q0 q1 q2
++ q3 q4 q5 q6 q7 q_rep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready cal_fail
++ busy code0 code1 code2 code3 code4 code5 row0 row1 row2 row3 row4 row5 row6 row7 row8
++ row9 row10 row11 row12 row13 row14 row15 rep rden wwl preoff extend psel0 psel1 psel2
++ psel3 psel4 psel5 psel6 psel7 cb0 cb1 cb2 cb3 cb4 cb5 hf_ctrl_cosim
 
 * Read-phase logic and its delay
-xphase clk t1 t2 rden rep wwl preoff row0 row1 row2 row3 row4 row5 row6 row7 row8 row9
-+ row10 row11 row12 row13 row14 row15 psel0 psel1 psel2 psel3 psel4 psel5 psel6 psel7
-+ cb0 cb1 cb2 cb3 cb4 cb5 dly_in pre srst saen_b pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5
-+ wwl_in0 wwl_in1 wwl_in2 wwl_in3 wwl_in4 wwl_in5 wwl_in6 wwl_in7 wwl_in8 wwl_in9
-+ wwl_in10 wwl_in11 wwl_in12 wwl_in13 wwl_in14 wwl_in15 rwl_in0 rwl_in1 rwl_in2 rwl_in3
-+ rwl_in4 rwl_in5 rwl_in6 rwl_in7 rwl_in8 rwl_in9 rwl_in10 rwl_in11 rwl_in12 rwl_in13
-+ rwl_in14 rwl_in15 rwlrep_in rden_in psel_in0 psel_in1 psel_in2 psel_in3 psel_in4
-+ psel_in5 psel_in6 psel_in7 vdd 0 hf_phase
+xphase clk t1 t2 rden rep wwl preoff extend ready row0 row1 row2 row3 row4 row5 row6
++ row7 row8 row9 row10 row11 row12 row13 row14 row15 psel0 psel1 psel2 psel3 psel4 psel5
++ psel6 psel7 cb0 cb1 cb2 cb3 cb4 cb5 dly_in pre srst saen_b pu_b0 pu_b1 pu_b2 pu_b3
++ pu_b4 pu_b5 wwl_in0 wwl_in1 wwl_in2 wwl_in3 wwl_in4 wwl_in5 wwl_in6 wwl_in7 wwl_in8
++ wwl_in9 wwl_in10 wwl_in11 wwl_in12 wwl_in13 wwl_in14 wwl_in15 rwl_in0 rwl_in1 rwl_in2
++ rwl_in3 rwl_in4 rwl_in5 rwl_in6 rwl_in7 rwl_in8 rwl_in9 rwl_in10 rwl_in11 rwl_in12
++ rwl_in13 rwl_in14 rwl_in15 rwlrep_in rden_in psel_in0 psel_in1 psel_in2 psel_in3
++ psel_in4 psel_in5 psel_in6 psel_in7 vdd 0 hf_phase
 xdly dly_in t1 t2 vdd 0 hf_dly
 
 * Column and level-shifter loads

@@ -11,6 +11,7 @@ module tb_hf_ctrl;
     logic        margin = 1'b0;
     logic        pgm = 1'b0;
     logic [2:0]  pcol = 3'd0;
+    logic        recal = 1'b0;
     logic [7:0]  q = 8'd0;
     logic        q_rep = 1'b0;
     `include "hf_ctrl_dut.svh"
@@ -73,8 +74,39 @@ module tb_hf_ctrl;
     // Watch every output for unknown values at each edge
     always @(negedge clk) begin
         if ((^{dout, ready, cal_fail, busy, code, row, rep, rden, wwl,
-                pre_off, psel, cb}) === 1'bx)
+                pre_off, extend, psel, cb}) === 1'bx)
             reset_unknowns++;
+    end
+
+    // Watch extend: it moves only while the clock is low, and at every rising edge where
+    // it is high the read keeps its row, rden and code, and busy falls
+    integer extend_rises = 0;
+    integer extend_while_high = 0;
+    integer extend_hold_errors = 0;
+    time    extend_rise_time = 0;
+    time    extend_fall_time = 0;
+    always @(extend) begin
+        if (clk !== 1'b0)
+            extend_while_high++;
+        if (extend === 1'b1) begin
+            extend_rises++;
+            extend_rise_time = $time;
+        end else begin
+            extend_fall_time = $time;
+        end
+    end
+    always @(posedge clk) begin
+        logic [15:0] row_before;
+        logic [5:0]  cb_before;
+        logic        held;
+        if (extend === 1'b1) begin
+            row_before = row;
+            cb_before = cb;
+            held = rden && busy;
+            #1;
+            if (!(held && rden && !busy && row == row_before && cb == cb_before))
+                extend_hold_errors++;
+        end
     end
 
     // Watch the decoded row and the blocked state
@@ -106,6 +138,7 @@ module tb_hf_ctrl;
         rst_n = 1'b0;
         rd = 1'b0;
         pgm = 1'b0;
+        recal = 1'b0;
         q_rep = 1'b0;
         repeat (3) @(posedge clk);
         #20;
@@ -136,7 +169,8 @@ module tb_hf_ctrl;
         check(!rden && !rep && cb == 0 && row == 0, $sformatf("%s: idle after calibration", label));
     endtask
 
-    // Read one row and return the byte seen at the second edge
+    // Read one row and return the byte seen at the edge that ends the read
+    // A margin read holds its row, rden and code over one more edge, with busy high before it.
     task automatic read_row(input int r, input bit use_margin, output logic [7:0] byte_out,
                             output logic [5:0] bus, output bit timing_ok);
         @(negedge clk);
@@ -146,8 +180,14 @@ module tb_hf_ctrl;
         @(posedge clk);
         #1;
         bus = cb;
-        timing_ok = rden && row == (16'd1 << r) && !rep;
+        timing_ok = rden && row == (16'd1 << r) && !rep && busy == use_margin;
         rd = 1'b0;
+        margin = 1'b0;
+        if (use_margin) begin
+            @(posedge clk);
+            #1;
+            timing_ok = timing_ok && rden && row == (16'd1 << r) && cb == bus && !busy;
+        end
         @(posedge clk);
         #1;
         byte_out = dout;
@@ -200,11 +240,65 @@ module tb_hf_ctrl;
         join
     endtask
 
+    // Edge log of the recalibration cases
+    integer rep_on, rden_on, ready_on, ready_off;
+    task automatic clear_log();
+        rep_on = -1; rden_on = -1; ready_on = -1; ready_off = -1;
+    endtask
+    always @(posedge clk) begin
+        logic p_rep, p_rden, p_ready;
+        p_rep = rep; p_rden = rden; p_ready = ready;
+        #0.5;
+        if (rep && !p_rep && rep_on < 0) rep_on = edge_count;
+        if (rden && !p_rden && rden_on < 0) rden_on = edge_count;
+        if (ready && !p_ready && ready_on < 0) ready_on = edge_count;
+        if (!ready && p_ready && ready_off < 0) ready_off = edge_count;
+    end
+
+    // Raise recal for a number of edges, starting at the next one, and return that edge
+    task automatic pulse_recal(input int edges, output integer first_edge);
+        @(negedge clk);
+        recal = 1'b1;
+        first_edge = edge_count + 1;
+        repeat (edges) @(negedge clk);
+        recal = 1'b0;
+    endtask
+
+    // Wait for a recalibration to start and end, and count its edges from the one that takes
+    // it to the one that raises ready, both included
+    task automatic wait_recal(output integer edges);
+        integer waited = 0;
+        while ((rep_on < 0 || ready_on < 0) && waited < 60) begin
+            @(negedge clk);
+            waited++;
+        end
+        edges = (rep_on < 0 || ready_on < 0) ? -1 : ready_on - rep_on + 1;
+    endtask
+
+    // Stop a run that hangs, counting it as one failure
+    initial begin
+        #2ms;
+        $display("FAIL  the testbench did not finish in 2 ms");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish(0);
+    end
+
     logic [7:0] got;
     logic [5:0] bus;
     bit         timing_ok;
     integer     errors;
     integer     blocked;
+    integer     marked;
+    integer     plan_rows [0:4];
+    bit         plan_margin [0:4];
+    logic [5:0] seen_cb [0:4];
+    logic [15:0] seen_row [0:4];
+    logic [7:0] seen_dout [0:4];
+    bit         seen_busy [0:4];
+    bit         seen_extend [0:4];
+    bit         code_kept;
+    bit         read_early;
+    bit         program_early;
 
     initial begin
         for (int i = 0; i < 8; i++) trial_codes[i] = 0;
@@ -298,7 +392,9 @@ module tb_hf_ctrl;
         read_row(5, 1'b0, got, bus, timing_ok);
         check(bus == 35 && got[3] == 1'b1, $sformatf("normal read: cb %0d, weak fuse reads %0b", bus, got[3]));
         read_row(5, 1'b1, got, bus, timing_ok);
-        check(bus == 23 && got[3] == 1'b0, $sformatf("margin read: cb %0d, weak fuse reads %0b", bus, got[3]));
+        check(bus == 23 && got[3] == 1'b0 && timing_ok,
+              $sformatf("margin read: cb %0d, weak fuse reads %0b at the third edge, timing %0b",
+                        bus, got[3], timing_ok));
         calibrate_case(20, 0, 0, 20, 0, "threshold 20 for margin");
         read_row(0, 1'b1, got, bus, timing_ok);
         check(bus == 13, $sformatf("margin code of 20 is %0d", bus));
@@ -360,6 +456,340 @@ module tb_hf_ctrl;
         read_row(7, 1'b0, got, bus, timing_ok);
         check(timing_ok && got == pattern_byte(7, 1'b1), "read after program");
 
+        // Margin read over two cycles, with a request held at the edge between
+        load_pattern(1'b0);
+        fuse_ohm[6][2] = 12000.0;
+        read_row(6, 1'b0, got, bus, timing_ok);
+        check(timing_ok && got == (pattern_byte(6, 1'b0) | 8'h04),
+              $sformatf("normal read before the margin read: %h", got));
+        extend_rises = 0;
+        @(negedge clk);
+        rd = 1'b1;
+        addr = 4'd6;
+        margin = 1'b1;
+        @(posedge clk);
+        #1;
+        marked = edge_count;
+        check(rden && row == (16'd1 << 6) && cb == 23 && busy && !extend,
+              $sformatf("margin read at edge k: rden %0b row %h cb %0d busy %0b extend %0b",
+                        rden, row, cb, busy, extend));
+        addr = 4'd9;
+        margin = 1'b0;
+        @(negedge clk);
+        #1;
+        check(extend && extend_rises == 1 && extend_rise_time == $time - 1,
+              $sformatf("extend rises at the falling edge of cycle k (%0d rises)", extend_rises));
+        @(posedge clk);
+        #1;
+        check(rden && row == (16'd1 << 6) && cb == 23 && !busy && extend && dout == got,
+              $sformatf("edge k+1 holds the read and takes no request: rden %0b row %h cb %0d busy %0b dout %h",
+                        rden, row, cb, busy, dout));
+        rd = 1'b0;
+        @(negedge clk);
+        #1;
+        check(!extend && extend_fall_time == $time - 1 && extend_fall_time - extend_rise_time == 100,
+              $sformatf("extend high for exactly one cycle (%0t to %0t)", extend_rise_time, extend_fall_time));
+        @(posedge clk);
+        #1;
+        check(edge_count == marked + 2 && dout == pattern_byte(6, 1'b0) && !rden && row == 0,
+              $sformatf("margin byte at edge k+2: dout %h, rden %0b, row %h", dout, rden, row));
+        check(extend_rises == 1, $sformatf("one extend for one margin read (%0d)", extend_rises));
+
+        // Normal, margin and normal reads back to back
+        fuse_ohm[9][5] = 12000.0;
+        errors = 0;
+        extend_rises = 0;
+        @(negedge clk);
+        rd = 1'b1;
+        plan_rows = '{3, 9, 9, 4, 0};
+        plan_margin = '{0, 1, 0, 0, 0};
+        for (int i = 0; i < 5; i++) begin
+            addr = plan_rows[i][3:0];
+            margin = plan_margin[i];
+            rd = (i < 4);
+            @(posedge clk);
+            #1;
+            seen_cb[i] = cb;
+            seen_row[i] = row;
+            seen_dout[i] = dout;
+            @(negedge clk);
+        end
+        rd = 1'b0;
+        margin = 1'b0;
+        if (!(seen_row[0] == (16'd1 << 3) && seen_cb[0] == 35)) errors++;
+        if (!(seen_row[1] == (16'd1 << 9) && seen_cb[1] == 23)) errors++;
+        if (!(seen_row[2] == (16'd1 << 9) && seen_cb[2] == 23)) errors++;
+        if (!(seen_row[3] == (16'd1 << 4) && seen_cb[3] == 35)) errors++;
+        if (seen_dout[1] != pattern_byte(3, 1'b0)) errors++;
+        if (seen_dout[2] != pattern_byte(3, 1'b0)) errors++;
+        if (seen_dout[3] != pattern_byte(9, 1'b0)) errors++;
+        if (seen_dout[4] != pattern_byte(4, 1'b0)) errors++;
+        check(errors == 0 && extend_rises == 1,
+              $sformatf("normal, margin and normal reads: %0d errors, %0d extends", errors, extend_rises));
+        fuse_ohm[9][5] = 136.0;
+
+        // Two margin reads in a row
+        errors = 0;
+        extend_rises = 0;
+        @(negedge clk);
+        rd = 1'b1;
+        margin = 1'b1;
+        plan_rows = '{6, 6, 1, 1, 0};
+        for (int i = 0; i < 5; i++) begin
+            addr = plan_rows[i][3:0];
+            rd = (i < 4);
+            @(posedge clk);
+            #1;
+            seen_cb[i] = cb;
+            seen_row[i] = row;
+            seen_dout[i] = dout;
+            seen_busy[i] = busy;
+            @(negedge clk);
+            #1;
+            seen_extend[i] = extend;
+        end
+        rd = 1'b0;
+        margin = 1'b0;
+        for (int i = 0; i < 4; i++) begin
+            if (seen_cb[i] != 23 || seen_row[i] != (16'd1 << plan_rows[i]))
+                errors++;
+            if (seen_busy[i] != (i % 2 == 0) || seen_extend[i] != (i % 2 == 0))
+                errors++;
+        end
+        if (seen_dout[2] != pattern_byte(6, 1'b0) || seen_dout[4] != pattern_byte(1, 1'b0))
+            errors++;
+        check(errors == 0 && extend_rises == 2,
+              $sformatf("two margin reads in a row: %0d errors, %0d extends", errors, extend_rises));
+        fuse_ohm[6][2] = 136.0;
+
+        // A pgm raised at the edge after a margin read is taken (busy) is ignored until it falls
+        @(negedge clk);
+        rd = 1'b1;
+        addr = 4'd3;
+        margin = 1'b1;
+        @(posedge clk);
+        @(negedge clk);
+        rd = 1'b0;
+        margin = 1'b0;
+        pgm = 1'b1;
+        addr = 4'd12;
+        pcol = 3'd5;
+        program_early = 1'b0;
+        repeat (8) begin
+            @(negedge clk);
+            if (busy && !rden || wwl || pre_off || psel != 0)
+                program_early = 1'b1;
+        end
+        pgm = 1'b0;
+        check(!program_early && ready, "pgm raised during a margin read starts no program");
+        @(posedge clk);
+
+        // Recalibration at a new operating point, with a read held waiting
+        replica_code = 40;
+        replica_trials = 0;
+        clear_log();
+        @(negedge clk);
+        recal = 1'b1;
+        @(posedge clk);
+        #1;
+        marked = edge_count;
+        check(!ready && !cal_fail && rep && rden && cb == 32 && code == 35 && ready_off == marked,
+              $sformatf("recal taken at once: ready %0b rep %0b rden %0b cb %0d code %0d",
+                        ready, rep, rden, cb, code));
+        @(negedge clk);
+        recal = 1'b0;
+        rd = 1'b1;
+        addr = 4'd2;
+        code_kept = 1'b1;
+        read_early = 1'b0;
+        while (!ready && edge_count < marked + 20) begin
+            @(negedge clk);
+            if (!ready && code != 35)
+                code_kept = 1'b0;
+            if (row != 0 || busy || wwl)
+                read_early = 1'b1;
+        end
+        wait_recal(cycles);
+        check(ready && code == 40 && !cal_fail && cycles == 7 && replica_trials == 6,
+              $sformatf("recalibration: code %0d, cal_fail %0b, ready after %0d cycles, %0d trials",
+                        code, cal_fail, cycles, replica_trials));
+        check(code_kept, "recalibration keeps the old code until the new one is found");
+        @(posedge clk);
+        #1;
+        check(!read_early && edge_count == marked + 7 && rden && row == (16'd1 << 2) && cb == 40,
+              $sformatf("held read taken at the first edge after ready: row %h cb %0d at edge %0d",
+                        row, cb, edge_count - marked));
+        rd = 1'b0;
+        @(posedge clk);
+        #1;
+        check(dout == pattern_byte(2, 1'b0), "held read returns its byte");
+
+        // A program requested during a recalibration never starts, even once ready is back
+        replica_code = 35;
+        replica_trials = 0;
+        clear_log();
+        @(negedge clk);
+        recal = 1'b1;
+        @(posedge clk);
+        #1;
+        marked = edge_count;
+        @(negedge clk);
+        recal = 1'b0;
+        pgm = 1'b1;
+        addr = 4'd11;
+        pcol = 3'd1;
+        program_early = 1'b0;
+        while (edge_count < marked + 12) begin
+            @(negedge clk);
+            if (busy || wwl || pre_off || psel != 0)
+                program_early = 1'b1;
+        end
+        check(!program_early && ready && code == 35 && replica_trials == 6,
+              $sformatf("program raised during a recalibration ignored: ready %0b, %0d trials",
+                        ready, replica_trials));
+        pgm = 1'b0;
+        @(posedge clk);
+
+        // Recalibration into cal_fail and back out of it
+        read_row(8, 1'b0, got, bus, timing_ok);
+        check(got == pattern_byte(8, 1'b0) && got != 0, "byte before the failing recalibration");
+        replica_code = 15;
+        clear_log();
+        pulse_recal(1, marked);
+        wait_recal(cycles);
+        #1;
+        check(ready && cal_fail && code == 15 && dout == 0 && cycles == 7,
+              $sformatf("recalibration into cal_fail: code %0d, cal_fail %0b, dout %h, %0d cycles",
+                        code, cal_fail, dout, cycles));
+        read_row(8, 1'b0, got, bus, timing_ok);
+        check(!timing_ok && got == 0 && row == 0, "reads blocked after the failing recalibration");
+        replica_code = 35;
+        clear_log();
+        pulse_recal(1, marked);
+        wait_recal(cycles);
+        #1;
+        check(ready && !cal_fail && code == 35 && cycles == 7,
+              $sformatf("recalibration clears cal_fail: code %0d, cal_fail %0b, %0d cycles", code, cal_fail, cycles));
+        read_row(8, 1'b0, got, bus, timing_ok);
+        check(timing_ok && got == pattern_byte(8, 1'b0), "reads resume after cal_fail is cleared");
+
+        // Recal rising during a program pulse
+        replica_trials = 0;
+        clear_log();
+        fork
+            program_fuse(12, 3, 5);
+            begin
+                repeat (3) @(posedge clk);
+                pulse_recal(1, marked);
+            end
+        join
+        wait_recal(cycles);
+        check(busy_off > 0 && rep_on == busy_off + 1 && rden_on == rep_on && replica_trials == 6,
+              $sformatf("recal during a program: busy falls at %0d, trials from %0d, %0d trials",
+                        busy_off, rep_on, replica_trials));
+        check(rden_on >= psel_off + 2 && rden_on >= pre_off_off + 1,
+              $sformatf("RDEN low for a cycle after PSEL falls: psel off %0d, PRE on %0d, rden %0d",
+                        psel_off, pre_off_off, rden_on));
+
+        // One-cycle recal during a margin read
+        replica_trials = 0;
+        clear_log();
+        @(negedge clk);
+        rd = 1'b1;
+        addr = 4'd5;
+        margin = 1'b1;
+        @(posedge clk);
+        #1;
+        marked = edge_count;
+        @(negedge clk);
+        rd = 1'b0;
+        margin = 1'b0;
+        recal = 1'b1;
+        @(negedge clk);
+        recal = 1'b0;
+        wait_recal(cycles);
+        check(rep_on == marked + 2 && replica_trials == 6 && cycles == 7 && ready,
+              $sformatf("recal during a margin read kept and taken at edge k+%0d, %0d trials",
+                        rep_on - marked, replica_trials));
+
+        // Recal at the same edge as a read: the read goes first, the recalibration at the next edge
+        replica_trials = 0;
+        clear_log();
+        @(negedge clk);
+        rd = 1'b1;
+        addr = 4'd7;
+        recal = 1'b1;
+        @(posedge clk);
+        #1;
+        marked = edge_count;
+        check(!rep && rden && row == (16'd1 << 7) && ready,
+              $sformatf("read ahead of a recal: rep %0b row %h ready %0b", rep, row, ready));
+        @(negedge clk);
+        recal = 1'b0;
+        rd = 1'b0;
+        @(posedge clk);
+        #1;
+        check(rep && !ready && row == 0 && dout == pattern_byte(7, 1'b0),
+              $sformatf("the recalibration follows the read: rep %0b ready %0b dout %h", rep, ready, dout));
+        wait_recal(cycles);
+        check(cycles == 7 && replica_trials == 6,
+              $sformatf("recalibration after the read: ready after %0d cycles, %0d trials", cycles, replica_trials));
+        @(posedge clk);
+
+        // Recal at the same edge as a program: the program goes first
+        replica_trials = 0;
+        clear_log();
+        fork
+            program_fuse(10, 4, 4);
+            begin
+                @(negedge clk);
+                recal = 1'b1;
+                @(negedge clk);
+                recal = 1'b0;
+            end
+        join
+        wait_recal(cycles);
+        check(busy_on > 0 && psel_on > 0 && rep_on == busy_off + 1 && replica_trials == 6 && cycles == 7,
+              $sformatf("program ahead of a recal: busy %0d to %0d, trials from %0d, %0d trials",
+                        busy_on, busy_off, rep_on, replica_trials));
+
+        // Recal held high for 20 cycles
+        repeat (3) @(posedge clk);
+        replica_trials = 0;
+        pulse_recal(20, marked);
+        repeat (10) @(posedge clk);
+        #1;
+        check(replica_trials == 6 && ready && !rep,
+              $sformatf("recal held for 20 cycles: %0d trials", replica_trials));
+
+        // Reset with a recal pending
+        replica_trials = 0;
+        fork
+            begin
+                @(negedge clk);
+                addr = 4'd13;
+                pcol = 3'd5;
+                pgm = 1'b1;
+            end
+            begin
+                repeat (3) @(posedge clk);
+                pulse_recal(1, marked);
+            end
+        join
+        repeat (2) @(posedge clk);
+        #20;
+        check(dut.recal_pending && busy, "recal pending during a program");
+        rst_n = 1'b0;
+        pgm = 1'b0;
+        #100;
+        check(!dut.recal_pending, "reset clears the pending recal");
+        rst_n = 1'b1;
+        repeat (25) @(posedge clk);
+        #1;
+        check(ready && replica_trials == 6 && !rep,
+              $sformatf("only the reset's calibration after reset with a recal pending: %0d trials",
+                        replica_trials));
+
         // Standby
         repeat (3) @(posedge clk);
         #1;
@@ -367,6 +797,10 @@ module tb_hf_ctrl;
 
         check(reset_unknowns == 0, $sformatf("no unknown output at any edge (%0d seen)", reset_unknowns));
         check(bad_onehot == 0, $sformatf("row one-hot when used (%0d bad)", bad_onehot));
+        check(extend_while_high == 0, $sformatf("extend moves only while the clock is low (%0d moves)",
+                                                extend_while_high));
+        check(extend_hold_errors == 0, $sformatf("every extended edge holds the read (%0d errors)",
+                                                 extend_hold_errors));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
