@@ -244,6 +244,13 @@ currents through the removed ammeters, and that testbench now reads them as the 
 program testbenches do. The chip testbench at slow alone on one core took 30.8 min
 (1846 s of CPU).
 
+The two-cycle margin read, the recalibration and the standby window with the clock
+stopped high lengthened the chip testbench from 6.2 to 6.35 us, and the latch testbench
+was added. A clean-clone ``.ci/run`` of 31edc90 (2026-12-24) ended in SIGNOFF PASS on both
+configurations in 51.8 min on 8 cores and 334 CPU-minutes. Each chip corner took 1819 to
+1874 s, each calfail corner 636 to 661 s, each latch corner 323 to 363 s and each thresh
+corner 364 to 450 s, all beside other runs.
+
 Read current at the pull-up edges
 ---------------------------------
 

@@ -200,12 +200,13 @@ if {[info exists run(model)]} {
     set plots {}
     set colour 1
     foreach corner $corners {
-        set tables [glob -nocomplain -directory [file join $run(model) $corner] *.tbl]
-        if {[llength $tables] != 1} {
-            fail "[file join $run(model) $corner] holds [llength $tables] model tables (*.tbl), not one"
+        # Take the corner's own table, not the one at the far end of the range
+        set path [file join $run(model) $corner hf_model_$corner.tbl]
+        if {![file readable $path]} {
+            fail "$path is missing"
         }
         if {[catch {
-            set table [hfmodel::read_table [lindex $tables 0]]
+            set table [hfmodel::read_table $path]
             set points {}
             for {set code 1} {$code < 64} {incr code} {
                 lappend points "$code [expr {[hfmodel::table_threshold $table $code] / 1e3}]"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Standby current by block and supply
 
-source [file join [file dirname [file normalize [info script]]] hfmeas.tcl]
+source [file join [file dirname [file normalize [info script]]] dcthresh.tcl]
 
 namespace eval standby {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -608,23 +608,6 @@ proc standby::block_deck {title blocks includes levels vdd vpp} {
     return [list $text $supply_sources $feeds $nodesets]
 }
 
-# Run ngspice on a deck in its folder and return the log, failing on any simulator error
-proc standby::run {folder deck log} {
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set path [file join $folder $log]
-    set line [hfmeas::log_file_failure $path]
-    if {$line ne ""} {
-        error "standby: $path: $line"
-    }
-    if {$failed} {
-        error "standby: ngspice failed on [file join $folder $deck]: $message"
-    }
-    return [hfmeas::read_text $path]
-}
-
 # Return the largest move of a held node from its transient level, with the node
 proc standby::state_move {values nodesets} {
     set worst 0.0
@@ -674,7 +657,7 @@ proc standby::split_clock {clock folder header cells} {
     puts $channel [transient_deck $clock $top $includes]
     close $channel
     set started [clock seconds]
-    set log [run $folder tran.sp tran.log]
+    set log [dcthresh::run_in $folder tran.sp tran.log]
     puts "standby: transient took [expr {[clock seconds] - $started}] s"
     set printed [read_printed $log]
     set levels [read_raw [file join $folder tran.raw]]
@@ -719,7 +702,7 @@ proc standby::split_clock {clock folder header cells} {
         set channel [open [file join $folder dc_$name.sp] w]
         puts $channel $text
         close $channel
-        set values [read_printed [run $folder dc_$name.sp dc_$name.log]]
+        set values [read_printed [dcthresh::run_in $folder dc_$name.sp dc_$name.log]]
         lassign [state_move $values $nodesets] move node
         if {$move > $state_tolerance} {
             error "standby: $group: $node settles at [printed $values $node] V in the operating point, [format %.3f $move] V from the transient"

@@ -41,15 +41,17 @@ not yet built are listed in `signoff/pending`.
 | function_typ: both patterns read at typ | 256 bits | 256 | typ | `chip` | extracted core |
 | read_patterns: both patterns, every corner | 256 bits | 256 | all five | `chip` | extracted core |
 | cal_cycles | 1 to 16 cycles | 9 | all five | `chip` | extracted core |
-| read_peak: intact 200 Ohm fuse | at most 100 uA | 64.5 uA | fast | `chip` | extracted core |
-| core_read_peak: the core alone | at most 100 uA | 63.9 uA | fast | `core` (`signoff/core.toml`) | extracted core |
-| core_read_peak_fastctl (project row): the core alone, controller outputs 0.4 ns after the edge | at most 100 uA | 63.9 uA | fast | `core` (`signoff/core.toml`) | extracted core |
+| read_peak: intact 200 Ohm fuse | at most 100 uA | 64.4 uA | fast | `chip` | extracted core |
+| core_read_peak: the core alone | at most 100 uA | 63.8 uA | fast | `core` (`signoff/core.toml`) | extracted core |
+| core_read_peak_fastctl (project row): the core alone, controller outputs 0.36 ns after the edge | at most 100 uA | 63.8 uA | fast | `core` (`signoff/core.toml`) | extracted core |
 | read_supply | at most 1.2 mA | 0.468 mA | typ | `chip` | extracted core |
-| standby (stretch) | at most 1 uA | 3.81 uA, missed | fast, 125 C | `chip` | extracted core |
+| standby (stretch): clock stopped low and stopped high | at most 1 uA | 3.99 uA, missed (3.91 uA with the clock low) | fast, 125 C | `chip` | extracted core |
 | thresh_normal | -10 to 10% | -4.54% | sf | `thresh` | extracted core |
 | thresh_normal_5pct (stretch) | -5 to 5% | -4.54%, met | sf | `thresh` | as above |
 | cal_code | 20 to 63 | 24 (49 at slow) | fast | `thresh` | as above |
 | margin_ratio | 1.4 to 1.6 | 1.541 | slow | `thresh` | as above |
+| latch_normal (project row): latched normal threshold against the reference | -10 to 10% | -2.04% | fast, sf | `latch` | extracted core |
+| latch_margin_ratio (project row): latched margin threshold over latched normal threshold, margin read over two cycles | 1.4 to 1.6 | 1.465 to 1.528 | sf to fs | `latch` | extracted core |
 | mid_code_spread (stretch, no limit) | - | 6.52 to 16.58 kOhm | fast to slow | `thresh` | extracted core |
 | thresh_mismatch, 10 fixed-seed samples | at most 15% | 4.02% | typ | `mismatch` | extracted core for the replica and column 0, schematic columns 1 to 7 |
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
@@ -60,21 +62,23 @@ not yet built are listed in `signoff/pending`.
 | core_extracted (project row): the chip run's only hf_core is the extracted one | 1 | 1 | all five | `chip` | extracted core |
 | mismatch_extracted (project row): the mismatch run's replica and column 0 are the extracted core | 1 | 1 | typ, 10 samples | `mismatch` | extracted core |
 | calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
-| calfail_peak (project row) | at most 100 uA | 0.013 uA | fast | `calfail` | extracted core |
-| read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
+| calfail_peak (project row) | at most 100 uA | 0.016 uA | fast | `calfail` | extracted core |
+| read_peak_vdd_step (project row) | at most 100 uA | 71.6 uA | fast | `vddstep` | schematic |
 | model_match: model's calibrated threshold against the transistors' | at most 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
 | code_diff (project row) | within 1 code | 0 | all five | `model` | as above |
 | mid_err_pct (project row): threshold at code 32 | within 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
+| model_recal (project row): model recalibrated at the far end of the supply and temperature range, threshold against the far corner's reference | -10 to 10% | -3.75% | sf | `model` | model with the tables of the extracted core |
 | logic_bench | 0 failures | 0 | typ | `logic` | RTL and model in Icarus |
-| logic_checks | at least 1 | 198 | typ | `logic` | RTL and model in Icarus |
+| logic_checks | at least 1 | 215 | typ | `logic` | RTL and model in Icarus |
 | reset_unknowns | 0 bits | 0 | typ | `logic` | RTL in Icarus |
 | flow_violations | 0 | 0 | typ | `flow` | routed controller |
-| flow_slack_slow, 5% derate | at least 0 ns | 0.577 ns | slow Liberty | `flow` | routed controller |
+| flow_slack_slow, 5% derate | at least 0 ns | 0.567 ns | slow Liberty | `flow` | routed controller |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.175 ns | fast Liberty | `flow` | routed controller |
 
 Both configurations end in SIGNOFF PASS. What is still missed stands in
-`signoff/pending`: the chip bench's run time and the tool's view labels. The standby
-stretch row is missed as printed above.
+`signoff/pending`: the chip bench's run time, the tool's view labels and the standby
+current with the clock stopped high, 2% above the figure with it stopped low. The
+standby stretch row is missed as printed above.
 
 The core's DRC and LVS are clean. Four planted faults, each a patch in `tests/faults/`
 that signoff applies to a copy, are caught: a program NMOS drawn at one finger's width
@@ -87,15 +91,15 @@ findings in `doc/design_review.rst`, and the failures met on the way in
 
 The chip bench caps every time step at 0.1 ns so that ngspice does not stop with
 "Timestep too small", and took 30.8 minutes at slow alone on one core, so `make check`
-took 52.9 minutes and 334 CPU-minutes on 8 cores on a clean clone. That misses the 10 minutes a corner and 30 minutes for
+took 51.8 minutes and 334 CPU-minutes on 8 cores on a clean clone. That misses the 10 minutes a corner and 30 minutes for
 the whole check that the design review set, and stands on the pending list. Runs without
 the cap, or with a larger one, stopped at some corner at a cascade of logic that an
 analog threshold starts inside one time step (`doc/design_notes.rst`, section
 "Simulation time").
 
 In the chip, calfail, thresh and model benches the controller runs in d_cosim with its
-outputs 0.4 ns after the clock edge, the earliest clock-to-output of the routed
-controller at the fast Liberty (`hf_ctrl_fast_outputs.rpt` of `make flow`). The core
+outputs 0.36 ns after the clock edge, the earliest rising clock-to-output of the routed
+controller at the fast Liberty (rep, 0.362 ns, in `hf_ctrl_fast_outputs.rpt` of `make flow`). The core
 bench reads at that timing and at 2 ns.
 
 ## Blocks
