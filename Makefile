@@ -77,7 +77,7 @@ thresh-sweep: layout
 # Split the standby current by block and supply at the standby row's corner, with the
 # clock stopped low and high, into build/standby (about 3 minutes on one core)
 standby-split: pex
-	tclsh tb/standby_split.tcl
+	tclsh tb/standby/standby_split.tcl
 
 # Take hf_ctrl through the stock OpenROAD flow into build/flow/run
 flow:

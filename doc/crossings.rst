@@ -111,48 +111,48 @@ the budget that its block has in the read or program sequence, named in the last
      - trip 0.342 VDD, ratio 1.015
      - holds
    * - hf_psw, hf_cellfet
-     - ``tb/program.sp``
+     - ``tb/program/program.sp``
      - fast_hot_lv
      - 13.41 mA in the fuse, 0.0078 uA in an unselected fuse
      - holds: at least 10 mA, under 1 uA
    * - hf_psw, hf_cellfet
-     - ``tb/program.sp``
+     - ``tb/program/program.sp``
      - ss_bcs
      - 12.56 mA, 0.0027 uA
      - holds
    * - hf_psw, hf_cellfet
-     - ``tb/program.sp``
+     - ``tb/program/program.sp``
      - ff_wcs
      - 22.36 mA, 0.0006 uA
      - holds
    * - hf_psw, hf_cellfet
-     - ``tb/program.sp``
+     - ``tb/program/program.sp``
      - slow_cold
      - 16.81 mA, 1.2e-8 uA, from a copy of the run with the maximum step cut from 2 ns
        to 0.5 ns; at 2 ns ngspice stopped with "Timestep too small" at 1.40 us
      - holds
    * - hf_core
-     - ``tb/core.tcl``
+     - ``tb/core/core.tcl``
      - slow_cold
      - 43.6 uA peak in an intact fuse, code 39
      - holds: under 100 uA; code inside 20 to 63
    * - hf_core
-     - ``tb/core.tcl``
+     - ``tb/core/core.tcl``
      - fast_hot_lv
      - 43.4 uA, code 39
      - holds
    * - hf_core
-     - ``tb/core.tcl``
+     - ``tb/core/core.tcl``
      - ss_bcs
      - 44.6 uA, code 58
      - holds, with 5 codes of headroom
    * - hf_core
-     - ``tb/core.tcl``
+     - ``tb/core/core.tcl``
      - ff_wcs
      - 54.6 uA, code 20
      - holds, at the bottom of the window and 4 codes above the cal_fail guard (16)
    * - hf_core
-     - ``tb/core.tcl``
+     - ``tb/core/core.tcl``
      - fast_hot (ff, 1.32 V, 125 C, bcs)
      - 55.3 uA, code 31
      - holds

@@ -305,13 +305,13 @@ from a DC sweep of a bench fuse on column 0 of the extracted core at that code.
 .. figure:: hf_calibration.png
 
    The six trial codes on the controller's code bus and the replica's decision (Q_REP),
-   from the chip testbench (``tb/chip.sp``) at typ with the extracted core, in the
+   from the chip testbench (``tb/chip/chip.sp``) at typ with the extracted core, in the
    clean-clone ``make check`` of 2026-12-24 (``make plots``).
 
 .. figure:: hf_threshold_code.png
 
    Normal-read threshold against code at the five corners, from the real-number model's
-   tables that the model testbench (``tb/model.tcl``) made from block simulations in the
+   tables that the model testbench (``tb/model/model.tcl``) made from block simulations in the
    same run, with the reference's own value at each corner.
 
 Read cycle
@@ -402,7 +402,7 @@ and the controller's clock-to-output").
 .. figure:: hf_read_cycle.png
 
    One cycle of a burst of reads of an intact fuse in column 0, from the core testbench
-   (``tb/core.tcl``) at typ with the extracted core and the code that the replica selects
+   (``tb/core/core.tcl``) at typ with the extracted core and the code that the replica selects
    (33), in the clean-clone ``make check`` of 2026-12-24 (``make plots``).
 
 Margin read
@@ -469,7 +469,7 @@ edges. If pgm falls before P3, the sequence unwinds without a pulse.
 .. figure:: hf_program.png
 
    A 1 us pulse into cell (15, 7), the farthest from the program supply, from the program
-   testbench (``tb/program.sp``) at slow, schematic, with its estimated wiring of 15 Ohm.
+   testbench (``tb/program/program.sp``) at slow, schematic, with its estimated wiring of 15 Ohm.
    The fuse is held intact at 200 Ohm. From the clean-clone ``make check`` of 2026-12-24
    (``make plots``).
 

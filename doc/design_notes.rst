@@ -185,7 +185,7 @@ mend. The zero-volt source in series with the 1 Ohm intact state made a branch c
 that had to settle to abstol through 1 Ohm, which is why the chip and calfail decks
 had set abstol to 1 uA, and at 1 uA the truncation error of every femtofarad node in the
 kit cells passes unseen. The fuse current is now read as the bench fuse's own source
-current (``tb/hf_benchfuse.spice``) and the decks keep the project's abstol of 1 nA. It
+current (``tb/lib/hf_benchfuse.spice``) and the decks keep the project's abstol of 1 nA. It
 did not change the cost with the cap (219 s against 224 s for the first 800 ns).
 
 A fifth, sixth and seventh attempt then tried to run without the cap at every corner.
@@ -273,7 +273,7 @@ of the core with word-line and PRE edges from sources gave 62 uA at fast with a 
 word-line constant and 2 ns PRE edges, 102 uA with 0.5 ns PRE edges, and 104 uA with 1 ns
 word-line edges.
 
-With the real drivers, the core testbench (``tb/core.tcl``, extracted core) then
+With the real drivers, the core testbench (``tb/core/core.tcl``, extracted core) then
 found two more causes at fast, both at the clock edge.
 
 * SRST was driven from the read phase through a buf_4. In a column that read '1' it
@@ -360,13 +360,13 @@ and at the slow Liberty cb[5] at 1.031 ns. Its bridges add 0.1 ns on the inputs 
 0.5 ns ramp on the outputs. With the recal input and the extend output added, the routed
 controller's earliest rising output is rep at 0.362 ns, and extend comes 0.348 ns after
 the falling edge (``make flow`` of 2026-12-24), so d_cosim's delay in
-``tb/hf_ctrl_cosim.spice`` is 0.36 ns. At 0.34 ns the chip testbench at fast stopped with
+``tb/lib/hf_ctrl_cosim.spice`` is 0.36 ns. At 0.34 ns the chip testbench at fast stopped with
 "Timestep too small" 1.14 ns after the edge of the first read after calibration (1.251 us),
 while copies of that deck to 1.4 us with the delay at 0.4 ns, with hf_phase's clock buffer
 shorted to its input as before, or with hf_dly's input ungated, each ran through that edge
 (section "Whole-chip convergence").
 
-The core testbench (``tb/core.tcl``) now reads a 20 kOhm programmed bench fuse in row 1
+The core testbench (``tb/core/core.tcl``) now reads a 20 kOhm programmed bench fuse in row 1
 of column 0 between reads of the intact row 0, in both orders, with the controller's
 outputs 0.4 ns and 2 ns after the edge. Every run read each intact fuse as '0' and the
 programmed one as '1'. The table gives the peak current through the intact fuse, from
@@ -427,7 +427,7 @@ Latched thresholds
 The specification's thresholds come from DC sweeps, but a read decides at the rising edge
 that closes the sense latch. The pull-up is a current source, so S settles toward its DC
 level with the bitline's time constant, and near the margin threshold (about 1.5 R_ref)
-that constant is 20 to 25 ns against 60 to 70 ns of evaluation. ``tb/latch.tcl`` measures
+that constant is 20 to 25 ns against 60 to 70 ns of evaluation. ``tb/latch/latch.tcl`` measures
 the latched thresholds: it calibrates by latched trials of the drawn core's replica, then
 bisects the resistance of a bench fuse in row 1 of column 0 in transient reads (four
 halvings after both ends of a bracket around the DC threshold are proven, 0.3%
@@ -526,7 +526,7 @@ the transient's supply current by more than 1%. Outside signoff it writes the co
 itself from the standby row in ``signoff/hayfuse.limits.toml`` and the ``[spice]`` options
 in ``signoff/hayfuse.toml``. With ``-expand hf_phase`` it splits hf_phase by kit cell.
 
-The figures come from ``tclsh tb/standby_split.tcl`` in ``build/standby/fast_temp_125/``
+The figures come from ``tclsh tb/standby/standby_split.tcl`` in ``build/standby/fast_temp_125/``
 (2026-12-24), with the extracted core and every other block on its schematic, after the
 gating of hf_dly's input and the mended clock buffer.
 

@@ -189,7 +189,7 @@ stood in for the core.
        latched at T1 while no word line is on, RDEN switches only between word lines,
        every word line reaches its cells through hf_slew (2.2 ns), PRE has slow edges,
        the old word line falls only after PRE has started to turn on, and SRST grounds
-       S only while RDEN is off. ``tb/core.tcl`` measures over whole cycles, from the
+       S only while RDEN is off. ``tb/core/core.tcl`` measures over whole cycles, from the
        first edge on.
      - ``core`` bench (row core_read_peak, extracted core, all five corners); ``chip``
        read_peak_ua. The core bench gave 63.7 uA at fast, 49.2 uA at typ and 37.4 uA
@@ -203,7 +203,7 @@ stood in for the core.
        controller image is copied under a bare name, "mismatched XSPICE" in the log
        fails the run, and every file is written in ``$SIGNOFF_DIR``.
      - ``thresh`` at every corner; ``make test`` (the measurement tests of
-       ``tb/hfmeas.tcl``).
+       ``tb/lib/hfmeas.tcl``).
    * - R3
      - The chip bench at fast and sf and the calfail bench at slow, fast and sf stopped
        with "Timestep too small".

@@ -20,5 +20,5 @@ rtl-synth: $(RTL_SOURCES)
 	    -o $(RTL_BUILD)/hf_ctrl_synth.v
 
 # Run the self-checking testbench
-rtl-test: $(RTL_SOURCES) tests/rtl/tb_hf_ctrl.sv tests/rtl/run.tcl
-	tclsh tests/rtl/run.tcl
+rtl-test: $(RTL_SOURCES) rtl/tb/tb_hf_ctrl.sv rtl/tb/run.tcl
+	tclsh rtl/tb/run.tcl

@@ -174,5 +174,5 @@ proc writeLightColumn {out c} {
 }
 
 writeArray [file join $root spice hf_array.spice] product
-writeArray [file join $root tb hf_array_bench.spice] bench
-writeArray [file join $root tb hf_array_cal.spice] calibration
+writeArray [file join $root tb lib hf_array_bench.spice] bench
+writeArray [file join $root tb lib hf_array_cal.spice] calibration

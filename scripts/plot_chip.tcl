@@ -2,7 +2,7 @@
 # Chip testbench plots
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: plot_chip.tcl RUN_FOLDER OUTPUT_FOLDER"

@@ -2,7 +2,7 @@
 # Datasheet plots
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 
 set corners {typ slow fast sf fs}
 set largest_png 100000
@@ -194,7 +194,7 @@ if {[info exists run(program)]} {
 
 # Check the threshold against code at the five corners from the model testbench tables
 if {[info exists run(model)]} {
-    source [file join $root tb model_lib.tcl]
+    source [file join $root tb lib model_lib.tcl]
     set png [file join $output hf_threshold_code.png]
     set lines [concat [head $png] [list "set datafile nocolumnheaders"]]
     set plots {}

@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source [file join $root tb model_lib.tcl]
+source [file join $root tb lib model_lib.tcl]
 
 set usage "usage: thresh_sweep.tcl OUTPUT_FOLDER ?-reuse-tables?"
 if {[llength $argv] < 1 || [llength $argv] > 2 || ([llength $argv] == 2 && [lindex $argv 1] ne "-reuse-tables")} {

@@ -1,6 +1,6 @@
 # hfmeas cases
 
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 set cases [file join $root tests cases]
 
 # Build a sense output that trips at a known bench resistance
@@ -165,7 +165,7 @@ check log_failure_finds_voiding_lines {
 }
 
 check local_copy_expands_every_level {
-    source [file join $root tb dcthresh.tcl]
+    source [file join $root tb lib dcthresh.tcl]
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
     set folder [file join [pwd] build tests local_copy]
     file delete -force $folder
@@ -190,7 +190,7 @@ check local_copy_expands_every_level {
 }
 
 check local_copy_refuses_missing_include {
-    source [file join $root tb dcthresh.tcl]
+    source [file join $root tb lib dcthresh.tcl]
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
     set ::env(SIGNOFF_DIR) [file join [pwd] build tests local_copy]
     set refused [catch {dcthresh::local_line ".include \$ROOT/tests/cases/no_such_level.spice"}]

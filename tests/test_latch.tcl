@@ -1,6 +1,6 @@
 # Latched threshold search cases
 
-source [file join $root tb latch_trials.tcl]
+source [file join $root tb latch latch_trials.tcl]
 set scratch [file join [pwd] build tests latch]
 file mkdir $scratch
 

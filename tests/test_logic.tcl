@@ -1,6 +1,6 @@
 # logicmeas cases
 
-source [file join $root tb logicmeas.tcl]
+source [file join $root tb lib logicmeas.tcl]
 set flow_cases [file join $root tests cases flow]
 set flow_reports [file join $flow_cases reports]
 

@@ -1,6 +1,6 @@
 # Model measurement cases
 
-source [file join $root tb model_lib.tcl]
+source [file join $root tb lib model_lib.tcl]
 set cases [file join $root tests cases]
 set scratch [file join [pwd] build tests model]
 file mkdir $scratch

@@ -1,7 +1,7 @@
 # Controller testbench in Icarus
 
 set rtl_output ""
-set rtl_status [catch {exec tclsh [file join $root tests rtl run.tcl] 2>@1} rtl_output]
+set rtl_status [catch {exec tclsh [file join $root rtl tb run.tcl] 2>@1} rtl_output]
 foreach line [split $rtl_output "\n"] {
     puts "  | $line"
 }

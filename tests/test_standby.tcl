@@ -1,6 +1,6 @@
 # Standby split cases
 
-source [file join $root tb standby_split.tcl]
+source [file join $root tb standby standby_split.tcl]
 set scratch [file join [pwd] build tests standby]
 file mkdir $scratch
 

@@ -1,7 +1,7 @@
 * hf_ctrl cosimulation with the read-phase logic
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/tb/hf_ctrl_cosim.spice
+.include $ROOT/tb/lib/hf_ctrl_cosim.spice
 .include $ROOT/spice/hf_phase.spice
 .options method=gear reltol=1e-4
 

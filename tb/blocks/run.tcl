@@ -2,7 +2,7 @@
 # Block testbench runner
 #
 # Usage: tclsh tb/blocks/run.tcl DECK CORNER [CORNER ...]
-# Runs a block deck from tb/blocks, a sign-off deck from tb/, or a command bench
+# Runs a block deck from tb/blocks, a sign-off deck from a bench folder of tb/, or a command bench
 # (a .tcl file) at each named corner or crossing, in its own folder under
 # build/blocks, and prints the figures that it prints. A command bench gets the
 # settings that signoff would give it, with the extracted core from build/extracted
@@ -11,7 +11,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 
 # Corners of the sign-off, then the crossings run outside it
 # name {process vdd vpp temp res cap}

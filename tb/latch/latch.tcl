@@ -2,7 +2,7 @@
 # Latched threshold testbench
 
 set root [pwd]
-source [file join $root tb latch_trials.tcl]
+source [file join $root tb latch latch_trials.tcl]
 set started [clock seconds]
 
 # Brackets around the DC threshold, each as wide as four halvings to the resolution allow.

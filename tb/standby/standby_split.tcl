@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Standby current by block and supply
 
-source [file join [file dirname [file normalize [info script]]] dcthresh.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib dcthresh.tcl]
 
 namespace eval standby {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Idle transient, in ns: four clock cycles after the supply ramp, then the clock stops
     variable first_edge 250
@@ -366,7 +366,7 @@ proc standby::includes {header cells} {
     variable root
     set text ".include $header\n.include $cells\n"
     foreach level {spice/hf_top.spice spice/hf_phase.spice spice/hf_rowdrv.spice spice/hf_colio.spice
-        tb/hf_array_bench.spice tb/hf_benchfuse.spice} {
+        tb/lib/hf_array_bench.spice tb/lib/hf_benchfuse.spice} {
         append text ".include [file join $root $level]\n"
     }
     append text ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
@@ -513,7 +513,7 @@ proc standby::ports_of {cell} {
         return $port_cache($cell)
     }
     if {$cell eq "hf_array"} {
-        set path [file join $root tb hf_array_bench.spice]
+        set path [file join $root tb lib hf_array_bench.spice]
     } elseif {[string match sg13g2_* $cell]} {
         set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     } else {

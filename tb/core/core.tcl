@@ -2,8 +2,8 @@
 # Core read-current testbench
 
 set root [pwd]
-source [file join $root tb hfmeas.tcl]
-source [file join $root tb hfdeck.tcl]
+source [file join $root tb lib hfmeas.tcl]
+source [file join $root tb lib hfdeck.tcl]
 
 # Read one sign-off setting from the environment
 proc setting {name} {
@@ -163,10 +163,10 @@ set margin_code [expr {(2 * $code) / 3}]
 puts "core: replica code $code, margin code $margin_code"
 
 # Take the controller's fastest clock-to-output from its d_cosim model
-set cosim [hfmeas::read_text [file join $root tb hf_ctrl_cosim.spice]]
+set cosim [hfmeas::read_text [file join $root tb lib hf_ctrl_cosim.spice]]
 if {![regexp -line {^\.model\s+ctrl_rtl\s+d_cosim\s.*\mdelay=(\S+)n\s*$} $cosim -> fast_delay]
         || ![string is double -strict $fast_delay] || $fast_delay <= 0 || $fast_delay >= 10} {
-    puts stderr "core: no clock-to-output in ns found in tb/hf_ctrl_cosim.spice"
+    puts stderr "core: no clock-to-output in ns found in tb/lib/hf_ctrl_cosim.spice"
     exit 1
 }
 set delays [list fast $fast_delay 2ns 2.0]

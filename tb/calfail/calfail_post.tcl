@@ -2,7 +2,7 @@
 # Calibration failure testbench figures
 
 set root [pwd]
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
@@ -23,7 +23,7 @@ set time [dict get $logic time]
 # Read the schedule
 set checks {}
 set windows {}
-set channel [open [file join $root tb calfail_schedule.txt] r]
+set channel [open [file join $root tb calfail calfail_schedule.txt] r]
 foreach line [split [read $channel] "\n"] {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0 || [string index $line 0] eq "#"} {

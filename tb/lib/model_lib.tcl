@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] hfmeas.tcl]
 
 namespace eval hfmodel {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Every parameter that a table must give, as hf_model's load_table reads it
     variable keys {vdd v_trip i_bit0 i_bit1 i_bit2 i_bit3 i_bit4 i_bit5 g_bit0 g_bit1 g_bit2

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # hf_ctrl stock-flow testbench
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tb logicmeas.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tb lib logicmeas.tcl]
 
 # Run in the sign-off folder when there is one
 if {[info exists ::env(SIGNOFF_DIR)]} {

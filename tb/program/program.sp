@@ -1,19 +1,17 @@
-* hayfuse supply sequencing with every input low
+* hayfuse program pulse into cell (15, 7)
 
-.include $ROOT/tb/hf_benchfuse.spice
-.include $ROOT/tb/hf_array_bench.spice
+.include $ROOT/tb/lib/hf_benchfuse.spice
+.include $ROOT/tb/lib/hf_array_bench.spice
 .include $ROOT/spice/hf_rowdrv.spice
 
-* supply sequences
-* VPP first and VDD first with 1 us ramps, then the same with 1 ms ramps, then a VDD dip with VPP held.
-vdd vdd 0 pwl(0 0 2u 0 3u {vdd} 5u {vdd} 6u 0
-+ 8u 0 9u {vdd} 14u {vdd} 15u 0
-+ 1020u 0 2020u {vdd} 2030u {vdd} 3030u 0
-+ 4040u 0 5040u {vdd} 6050u {vdd} 6051u 0 6060u 0 6061u {vdd})
-vpp vpp 0 pwl(0 0 1u {vpp} 6u {vpp} 7u 0
-+ 10u 0 11u {vpp} 13u {vpp} 14u 0
-+ 16u 0 1016u {vpp} 3030u {vpp} 4030u 0
-+ 5040u 0 6040u {vpp})
+.param pre_keep=0
+
+* supplies and wire estimates
+* The VPP feed, bitline and row rail make 15 Ohm to the farthest cell with the shared VSS return.
+vdd vdd 0 {vdd}
+vpp vpp 0 {vpp}
+rfeed vpp vppf 5.0
+rreturn vssr 0 0.4
 
 * bench fuses all intact
 vpa fuse_pa 0 0
@@ -23,24 +21,46 @@ vrs ref_short 0 0
 vro ref_open 0 0
 
 * control inputs through kit buffers
-* Precharge is asserted whenever VDD is present, as in reset.
+* Columns 0 to 6 take their precharge from pre_other, which pre_keep can hold on through the pulse.
+vsrcwwl src_wwl 0 pwl(0 0 50n 0 51n {vdd} 1400n {vdd} 1401n 0)
+vsrcpre src_pre 0 pwl(0 {vdd} 150n {vdd} 151n 0 1300n 0 1301n {vdd})
+vsrcoth src_oth 0 pwl(0 {vdd} 150n {vdd} 151n {vdd*pre_keep} 1300n {vdd*pre_keep} 1301n {vdd})
+vsrcpsel src_psel 0 pwl(0 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0)
+xbwwl wwl_in15 src_wwl vdd 0 sg13g2_buf_1
+xbpre pre_sel src_pre vdd 0 sg13g2_buf_1
+xboth pre_other src_oth vdd 0 sg13g2_buf_1
+xbpsel psel_in7 src_psel vdd 0 sg13g2_buf_1
 xbidle idle 0 vdd 0 sg13g2_buf_1
-xbpre pre vdd vdd 0 sg13g2_buf_1
 
 * drivers and array
-xdrv idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle 
-+ idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle 
-+ idle idle idle idle idle idle idle idle idle wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 
-+ wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 
-+ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl_rep rden psel_b0 psel_b1 psel_b2 
-+ psel_b3 psel_b4 psel_b5 psel_b6 psel_b7 vdd vpp 0 hf_rowdrv
+xdrv idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle 
++ wwl_in15 idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle 
++ idle idle idle idle idle idle idle idle idle idle psel_in7 wwl0 wwl1 wwl2 wwl3 wwl4 
++ wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 
++ rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl_rep rden psel_b0 
++ psel_b1 psel_b2 psel_b3 psel_b4 psel_b5 psel_b6 psel_b7 vdd vpp vssr hf_rowdrv
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl_rep wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 
 + wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 
-+ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl_rep 0 hf_array
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl_rep vssr hf_array
 
-* column 0 periphery
-xpre0 bl0 pre 0 hf_pre
-xpsw0 vpp psel_b0 bl0 hf_psw
+* column periphery
+xpre0 bl0 pre_other vssr hf_pre
+xpre1 bl1 pre_other vssr hf_pre
+xpre2 bl2 pre_other vssr hf_pre
+xpre3 bl3 pre_other vssr hf_pre
+xpre4 bl4 pre_other vssr hf_pre
+xpre5 bl5 pre_other vssr hf_pre
+xpre6 bl6 pre_other vssr hf_pre
+xpre7 bl7 pre_sel vssr hf_pre
+xprerep bl_rep pre_other vssr hf_pre
+xpsw0 vppf psel_b0 bl0 hf_psw
+xpsw1 vppf psel_b1 bl1 hf_psw
+xpsw2 vppf psel_b2 bl2 hf_psw
+xpsw3 vppf psel_b3 bl3 hf_psw
+xpsw4 vppf psel_b4 bl4 hf_psw
+xpsw5 vppf psel_b5 bl5 hf_psw
+xpsw6 vppf psel_b6 bl6 hf_psw
+xpsw7 vppf psel_b7 bl7 hf_psw
 
 .options method=gear reltol=1e-4
 .save @b.xarr.xf0_0.bprog[i] @b.xarr.xf0_1.bprog[i] @b.xarr.xf0_2.bprog[i] @b.xarr.xf0_3.bprog[i]
@@ -75,52 +95,47 @@ xpsw0 vpp psel_b0 bl0 hf_psw
 + @b.xarr.xf14_4.bprog[i] @b.xarr.xf14_5.bprog[i] @b.xarr.xf14_6.bprog[i] @b.xarr.xf14_7.bprog[i]
 + @b.xarr.xf15_0.bprog[i] @b.xarr.xf15_1.bprog[i] @b.xarr.xf15_2.bprog[i] @b.xarr.xf15_3.bprog[i]
 + @b.xarr.xf15_4.bprog[i] @b.xarr.xf15_5.bprog[i] @b.xarr.xf15_6.bprog[i] @b.xarr.xf15_7.bprog[i]
-+
-.save v(vpp) v(rwl_rep) v(rden) v(wwl0) v(rwl0) v(wwl1) v(rwl1) v(wwl2) v(rwl2) v(wwl3) v(rwl3)
-+ v(wwl4) v(rwl4) v(wwl5) v(rwl5) v(wwl6) v(rwl6) v(wwl7) v(rwl7)
-+ v(wwl8) v(rwl8) v(wwl9) v(rwl9) v(wwl10) v(rwl10) v(wwl11) v(rwl11)
-+ v(wwl12) v(rwl12) v(wwl13) v(rwl13) v(wwl14) v(rwl14) v(wwl15) v(rwl15)
-+ v(psel_b0) v(psel_b1) v(psel_b2) v(psel_b3) v(psel_b4) v(psel_b5) v(psel_b6) v(psel_b7)
++ v(bl7) v(psel_b7) v(wwl15) v(xarr.fn15_7) v(xarr.bl7_15)
 
 .control
 set num_threads=1
-tran 2n 6070u 0 1u
+tran 0.5n 1700n 0 2n
 
-* largest fuse current
-let fuse_peak_ua = 0
+* flat top and whole pulse
+let flat = (time gt 450n) * (time lt 1150n)
+let pulse = (time gt 150n)
+
+* selected fuse, lowest on the flat top
+let selected = @b.xarr.xf15_7.bprog[i]
+let fuse_ma = 1e3 * vecmin(selected * flat + 1 * (1 - flat))
+
+* unselected fuses, worst current and charge
+let unsel_ua = 0
+let unsel_edge_pc = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7
-    let peak = 1e6 * vecmax(abs(@b.xarr.xf{$r}_{$c}.bprog[i]))
-    if peak > fuse_peak_ua
-      let fuse_peak_ua = peak
+    if $r * 8 + $c < 127
+      let current = abs(@b.xarr.xf{$r}_{$c}.bprog[i])
+      let peak = 1e6 * vecmax(current * flat)
+      let charge = 1e12 * vecmax(integ(current * pulse))
+      if peak > unsel_ua
+        let unsel_ua = peak
+      end
+      if charge > unsel_edge_pc
+        let unsel_edge_pc = charge
+      end
     end
   end
 end
 
-* largest word-line or select turn-on
-let wwl_max_v = vecmax(v(rwl_rep))
-let level = vecmax(v(rden))
-if level > wwl_max_v
-  let wwl_max_v = level
-end
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = vecmax(v(wwl{$r}))
-  if level > wwl_max_v
-    let wwl_max_v = level
-  end
-  let level = vecmax(v(rwl{$r}))
-  if level > wwl_max_v
-    let wwl_max_v = level
-  end
-end
-foreach c 0 1 2 3 4 5 6 7
-  let level = vecmax(v(vpp) - v(psel_b{$c}))
-  if level > wwl_max_v
-    let wwl_max_v = level
-  end
-end
+echo "fuse_ma = $&fuse_ma"
+echo "unsel_ua = $&unsel_ua"
+echo "unsel_edge_pc = $&unsel_edge_pc"
 
-echo "fuse_peak_ua = $&fuse_peak_ua"
-echo "wwl_max_v = $&wwl_max_v"
+* waveforms of the pulse for the datasheet plot
+let ifuse = @b.xarr.xf15_7.bprog[i]
+set wr_singlescale
+set wr_vecnames
+wrdata program.dat ifuse v(bl7) v(xarr.bl7_15) v(xarr.fn15_7) v(wwl15) v(psel_b7)
 .endc
 .end

@@ -2,7 +2,7 @@
 # Model testbench
 
 set root [pwd]
-source [file join $root tb model_trials.tcl]
+source [file join $root tb lib model_trials.tcl]
 set started [clock seconds]
 
 # Fail the bench with a message
@@ -20,7 +20,7 @@ if {[catch {modelblocks::table} table]} {
     give_up $table
 }
 set table_path [file join $folder hf_model_$corner.tbl]
-hfmodel::write_table $table_path $table "tb/model.tcl from block simulations at corner $corner (make model SAVE_TABLE=1)"
+hfmodel::write_table $table_path $table "tb/model/model.tcl from block simulations at corner $corner (make model SAVE_TABLE=1)"
 puts "model: table written to $table_path"
 
 # Calibrate the model with the controller, then read row 0 at its code and at code 32
@@ -73,7 +73,7 @@ set recal_started [clock seconds]
 if {[catch {
     lassign [far_table $folder $corner] far_temp far_vdd far
     set far_path [file join $folder hf_model_${corner}_far.tbl]
-    hfmodel::write_table $far_path $far "tb/model.tcl from block simulations at corner $corner, $far_temp C and $far_vdd V"
+    hfmodel::write_table $far_path $far "tb/model/model.tcl from block simulations at corner $corner, $far_temp C and $far_vdd V"
     set run [hfmodel::parse_run [hfmodel::run_image $image [file join $folder icarus recal.log] \
         [list +table=$table_path +far_table=$far_path]]]
     set before_code [lindex [dict get $run codes] 0]

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Column threshold mismatch
 
-source [file join [pwd] tb hfmeas.tcl]
-source [file join [pwd] tb dcthresh.tcl]
+source [file join [pwd] tb lib hfmeas.tcl]
+source [file join [pwd] tb lib dcthresh.tcl]
 
 set columns {0 1 2 3 4 5 6 7}
 

@@ -2,14 +2,14 @@
 # Threshold testbench
 
 set root [pwd]
-source [file join $root tb hfmeas.tcl]
-source [file join $root tb dcthresh.tcl]
+source [file join $root tb lib hfmeas.tcl]
+source [file join $root tb lib dcthresh.tcl]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # Write the calibration deck and local copies of its includes
-set channel [open [file join $root tb thresh_cal.sp] r]
+set channel [open [file join $root tb thresh thresh_cal.sp] r]
 set body [split [read $channel] "\n"]
 close $channel
 set lines [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
@@ -52,7 +52,7 @@ proc bus {name width t} {
 }
 
 # Take the codes that the controller drives in the normal and the margin read
-set channel [open [file join $root tb thresh_schedule.txt] r]
+set channel [open [file join $root tb thresh thresh_schedule.txt] r]
 foreach line [split [read $channel] "\n"] {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 2 && [string index $line 0] ne "#"} {
@@ -62,7 +62,7 @@ foreach line [split [read $channel] "\n"] {
 close $channel
 foreach key {period first_edge normal_read margin_read} {
     if {![info exists schedule($key)]} {
-        puts stderr "thresh: tb/thresh_schedule.txt has no $key"
+        puts stderr "thresh: tb/thresh/thresh_schedule.txt has no $key"
         exit 1
     }
 }

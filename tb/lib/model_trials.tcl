@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] model_blocks.tcl]
 
 namespace eval modeltrials {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Clock of one trial: high from the start, low for 20 ns, then one 100 ns read cycle
     variable fall_ns 10.0

@@ -2,13 +2,13 @@
 # Chip testbench figures
 
 set root [pwd]
-source [file join $root tb hfmeas.tcl]
+source [file join $root tb lib hfmeas.tcl]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 # Read the schedule
 set reads {}
-set channel [open [file join $root tb chip_schedule.txt] r]
+set channel [open [file join $root tb chip chip_schedule.txt] r]
 foreach line [split [read $channel] "\n"] {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0 || [string index $line 0] eq "#"} {
@@ -45,7 +45,7 @@ set time [dict get $logic time]
 # Linearize pads a cut-short run with zeros, so the unresampled data must reach the end
 foreach key {standby_window standby_high_window} {
     if {![info exists schedule($key)] || [llength $schedule($key)] != 2} {
-        puts stderr "chip: tb/chip_schedule.txt has no $key"
+        puts stderr "chip: tb/chip/chip_schedule.txt has no $key"
         exit 1
     }
 }

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] dcthresh.tcl]
 source [file join [file dirname [info script]] hfdeck.tcl]
 
 namespace eval modelblocks {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # R_s and R_ref are taken at the trip voltage over this resistance, near the calibration current
     variable nominal_ref 10e3

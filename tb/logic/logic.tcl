@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # hf_ctrl logic testbench and reset test
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tb logicmeas.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tb lib logicmeas.tcl]
 
 # Run in the sign-off folder when there is one
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -18,7 +18,7 @@ proc simulate {name sources arguments} {
     global work root
     set image [file join $work $name.vvp]
     puts "logic: compiling $name"
-    if {[catch {exec iverilog -g2012 -Wall -I [file join $root tb] -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -I [file join $root rtl tb] -o $image {*}$sources 2>@1} message]} {
         puts stderr "logic: $name does not compile\n$message"
         exit 1
     }
@@ -36,9 +36,9 @@ proc simulate {name sources arguments} {
 }
 
 set logic_output [simulate tb_logic [list [file join $root rtl hf_ctrl.sv] \
-    [file join $root rtl hf_model.sv] [file join $root tb tb_logic.sv]] [list +table=$table]]
+    [file join $root rtl hf_model.sv] [file join $root rtl tb tb_logic.sv]] [list +table=$table]]
 set reset_output [simulate tb_reset [list [file join $root rtl hf_ctrl.sv] \
-    [file join $root tb tb_reset.sv]] {}]
+    [file join $root rtl tb tb_reset.sv]] {}]
 
 # Read the counts
 if {[catch {

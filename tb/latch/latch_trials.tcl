@@ -1,9 +1,9 @@
 # Latched read trials of column 0
 
-source [file join [file dirname [info script]] model_trials.tcl]
+source [file join [file dirname [info script]] .. lib model_trials.tcl]
 
 namespace eval latchtrials {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Bisection ends when the bracket is this narrow, as a fraction of R
     variable resolution 0.003
@@ -52,7 +52,7 @@ proc latchtrials::array_lines {} {
 # Return the lumped bitline of columns 1 to 7 from the calibration array, as wire and capacitor
 proc latchtrials::light_bitline {} {
     variable root
-    set path [file join $root tb hf_array_cal.spice]
+    set path [file join $root tb lib hf_array_cal.spice]
     set text [hfmeas::read_text $path]
     if {![regexp -line {^rb1_0 BL1 bl1_0 (\S+)\s*$} $text -> ohm] ||
         ![regexp -line {^cb1_0 bl1_0 VSS (\S+)\s*$} $text -> farad] ||

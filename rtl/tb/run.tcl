@@ -9,7 +9,7 @@ file mkdir $work
 # Compile the controller and its testbench
 set image [file join $work tb_hf_ctrl.vvp]
 puts "compiling hf_ctrl and tb_hf_ctrl"
-if {[catch {exec iverilog -g2012 -Wall -I [file join $root tb] -o $image \
+if {[catch {exec iverilog -g2012 -Wall -I $here -o $image \
         [file join $root rtl hf_ctrl.sv] [file join $here tb_hf_ctrl.sv] 2>@1} message]} {
     puts $message
     puts "0 passed, 1 failed"

@@ -113,7 +113,7 @@ bench reads at that timing and at 2 ns.
 | Level shifters, word-line slew resistors | `spice/hf_ls.spice`, `hf_lsb.spice`, `hf_slew.spice`, in `hf_rowdrv.spice` | schematic |
 | Read-phase delay and logic | `spice/hf_dly.spice`, `hf_phase.spice` (kit cells) | schematic |
 | Controller | `rtl/hf_ctrl.sv` | Icarus in d_cosim; routed by the stock OpenROAD flow (`flow/hf_ctrl.tcl`) |
-| Real-number model of the analog part | `rtl/hf_model.sv` | parameters from block simulations at each corner (`tb/model.tcl`) |
+| Real-number model of the analog part | `rtl/hf_model.sv` | parameters from block simulations at each corner (`tb/model/model.tcl`) |
 
 ![Drawn core: the interleaved pull-up arrays of the replica and column 0 (top), the sense inverters and latches (middle) and the read switches (bottom)](doc/hf_core_layout.png)
 
@@ -167,11 +167,12 @@ Build everything from source, run the tests and sign off every configuration in
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a file: the leaf blocks and the levels above them |
-| `rtl/` | The controller hf_ctrl and the real-number model hf_model |
+| `rtl/` | The controller hf_ctrl and the real-number model hf_model; their testbenches in `rtl/tb/` |
 | `flow/` | The controller's stock-flow script, its configuration and constraints |
-| `tb/` | Testbench decks, command testbenches and the measurement code (`hfmeas.tcl`) |
+| `tb/` | One folder a testbench (`chip`, `calfail`, `thresh`, `latch`, `model`, `mismatch`, `program`, `powerup`, `vddstep`, `core`, `logic`, `flow`), each with its deck or command, its schedule and its post script; `tb/blocks/` the leaf-block testbenches; `tb/standby/` the standby split |
+| `tb/lib/` | What several testbenches share: the measurement code (`hfmeas.tcl`, `dcthresh.tcl`, `logicmeas.tcl`), the model's block runs, the bench arrays and fuses, and the controller's d_cosim netlist |
 | `scripts/` | Generators of the array netlists and chip-level decks, and the plot script |
 | `layout/` | The Magic script that draws the core, and its picture's renderer |
 | `signoff/` | The locked limits, the configuration and the pending list |
-| `tests/` | Tests of the measurements, the model and the controller; planted faults in `tests/faults/`, test inputs in `tests/cases/` |
+| `tests/` | Tests of the measurements and the model, with the controller's testbench run from `rtl/tb/`; planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `doc/` | Datasheet, design review table, design notes, crossings and the layout picture |
