@@ -535,7 +535,7 @@ Results
 
 These figures come from ``make check`` on a clean clone on 2026-12-24 (``signoff run`` on
 ``signoff/hayfuse.toml`` and ``signoff/core.toml``, 8 cores). In the chip, calfail,
-core, thresh, model and mismatch runs the core (replica and column 0) is the drawn and
+core, thresh, latch, model and mismatch runs the core (replica and column 0) is the drawn and
 extracted layout, and every other block is its schematic. The program, powerup and
 vddstep runs are schematic throughout. Least and greatest are over typ, slow, fast, sf and fs. A figure
 that a run gives at one corner only is placed in the column that its limit bounds. The
@@ -589,6 +589,20 @@ hf_core and no other definition of it, so the views below are taken from the net
      - 1.541 (slow)
      - ``thresh``
      - as above
+   * - Latched normal threshold against the reference, at the sense latch's edge
+     - within 10%
+     - -2.04% (fast, sf)
+     - -1.16%
+     - -0.96% (slow)
+     - ``latch``
+     - extracted core
+   * - Latched margin threshold over latched normal threshold, margin read over two cycles
+     - 1.4 to 1.6
+     - 1.465 (sf)
+     - 1.489
+     - 1.528 (fs)
+     - ``latch``
+     - extracted core
    * - Threshold at mid code 32, before calibration
      - none
      - 6.52 kOhm (fast)
@@ -598,37 +612,44 @@ hf_core and no other definition of it, so the views below are taken from the net
      - extracted core
    * - Peak read current, intact fuse
      - 100 uA
-     - 42.6 uA (slow)
+     - 38.1 uA (slow)
      - 49.5 uA
-     - 64.5 uA (fast)
+     - 64.4 uA (fast)
      - ``chip``
      - extracted core
    * - Peak read current, core alone at the replica's code
      - 100 uA
      - 37.5 uA (slow)
      - 49.3 uA
-     - 63.9 uA (fast)
+     - 63.8 uA (fast)
      - ``core``
      - extracted core
    * - Read supply current
      - 1.2 mA at typical
-     - 0.379 mA (slow)
+     - 0.380 mA (slow)
      - 0.468 mA
-     - 0.578 mA (fast)
+     - 0.579 mA (fast)
      - ``chip``
      - extracted core
-   * - Standby current
+   * - Standby current, clock stopped low or high (the higher)
      - stretch, 1 uA at fast and 125 C
+     - 0.012 uA (sf)
+     - 0.033 uA
+     - 3.99 uA (fast, 125 C), missed
+     - ``chip``
+     - extracted core
+   * - Standby current, clock stopped low
+     - none
      - 0.011 uA (sf)
-     - 0.028 uA
-     - 3.81 uA (fast, 125 C), missed
+     - 0.030 uA
+     - 3.91 uA (fast, 125 C)
      - ``chip``
      - extracted core
    * - Largest voltage on a thin-oxide device
      - 1.45 V
      - 1.080 V (slow)
      - 1.200 V
-     - 1.320 V (fast)
+     - 1.321 V (fast)
      - ``chip``
      - extracted core
    * - Programmed row read right with margin low and high, at the first permitted edge
@@ -654,8 +675,8 @@ hf_core and no other definition of it, so the views below are taken from the net
      - schematic
    * - Fuse current during power-up
      - under 1 uA
-     - 0.044 uA (slow)
-     - 0.075 uA
+     - 0.066 uA (sf)
+     - 0.067 uA
      - 0.094 uA (fast)
      - ``powerup``
      - schematic
@@ -675,9 +696,9 @@ hf_core and no other definition of it, so the views below are taken from the net
      - extracted core
    * - Fuse current with reads requested after a failed calibration
      - 100 uA
-     - 0.006 uA (slow)
-     - 0.010 uA
-     - 0.013 uA (fast)
+     - 0.011 uA (fast)
+     - 0.012 uA
+     - 0.016 uA (slow, sf)
      - ``calfail``
      - extracted core
    * - Worst column threshold, 10 mismatch samples at typical
@@ -708,6 +729,13 @@ hf_core and no other definition of it, so the views below are taken from the net
      - 0.01% (typ, fast, sf)
      - ``model``
      - model against the extracted core
+   * - Model's threshold after a recalibration at the far end of the supply and temperature range, against the reference there
+     - 10%
+     - -3.75% (sf)
+     - -2.12%
+     - -1.35% (fast)
+     - ``model``
+     - model with the tables of the extracted core
    * - Failures in the controller testbench around the model
      - 0
      -
@@ -718,7 +746,7 @@ hf_core and no other definition of it, so the views below are taken from the net
    * - Checks made by the controller testbench
      - 1 or more
      -
-     - 198
+     - 215
      -
      - ``logic``
      - RTL and model in Icarus
@@ -738,7 +766,7 @@ hf_core and no other definition of it, so the views below are taken from the net
      - routed controller
    * - Worst slack at slow, 5% derate
      - 0 ns or more
-     - 0.577 ns
+     - 0.567 ns
      -
      -
      - ``flow``

@@ -57,13 +57,13 @@ not yet built are listed in `signoff/pending`.
 | program_current | at least 10 mA | 10.72 mA | slow | `program` | schematic |
 | unselected_leak | at most 1 uA | 0.0095 uA | fast, 125 C | `program` | schematic |
 | fuse_peak_powerup (project row) | at most 1 uA | 0.094 uA | fast | `powerup` | schematic |
-| thin_oxide (project row) | at most 1.45 V | 1.320 V | fast | `chip` | extracted core |
+| thin_oxide (project row) | at most 1.45 V | 1.321 V | fast | `chip` | extracted core |
 | margin_read (project row) | 1 | 1 | all five | `chip` | extracted core |
 | core_extracted (project row): the chip run's only hf_core is the extracted one | 1 | 1 | all five | `chip` | extracted core |
 | mismatch_extracted (project row): the mismatch run's replica and column 0 are the extracted core | 1 | 1 | typ, 10 samples | `mismatch` | extracted core |
 | calfail_flag (project row) | 1 | 1 | all five | `calfail` | extracted core |
 | calfail_peak (project row) | at most 100 uA | 0.016 uA | fast | `calfail` | extracted core |
-| read_peak_vdd_step (project row) | at most 100 uA | 71.6 uA | fast | `vddstep` | schematic |
+| read_peak_vdd_step (project row) | at most 100 uA | 71.5 uA | fast | `vddstep` | schematic |
 | model_match: model's calibrated threshold against the transistors' | at most 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
 | code_diff (project row) | within 1 code | 0 | all five | `model` | as above |
 | mid_err_pct (project row): threshold at code 32 | within 5% | 0.01% | typ, fast, sf | `model` | model against the extracted core |
