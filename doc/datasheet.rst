@@ -92,6 +92,11 @@ Pins
      - output
      - VDD
      - Calibrated code c
+   * - red_fail
+     - output
+     - VDD
+     - Held low. The controller is one source for hayfuse and the 64-row hayfuse64,
+       whose repair records this flag reports
 
 hf_ctrl drives hf_top through the following signals, which stay inside the IP. You only
 need them if you place the two parts yourself.

@@ -366,6 +366,11 @@ while copies of that deck to 1.4 us with the delay at 0.4 ns, with hf_phase's cl
 shorted to its input as before, or with hf_dly's input ungated, each ran through that edge
 (section "Whole-chip convergence").
 
+With the red_fail output added to the controller (held low at 16 rows, so the flow ties it
+off), the routed controller's earliest output is psel[2] at 0.364 ns and rep arrives at
+0.366 ns, with extend 0.353 ns after the falling edge (``signoff sim signoff/hayfuse.toml
+flow``, 2026-12-24). The delay of 0.36 ns therefore stays at or below every output.
+
 The core testbench (``tb/core/core.tcl``) now reads a 20 kOhm programmed bench fuse in row 1
 of column 0 between reads of the intact row 0, in both orders, with the controller's
 outputs 0.4 ns and 2 ns after the edge. Every run read each intact fuse as '0' and the

@@ -2,29 +2,35 @@
 
 `timescale 1ns/1ps
 
-module hf_model (
+module hf_model #(
+    parameter  int ROWS       = 16,
+    localparam bit REPAIR     = (ROWS == 64),
+    localparam int SEGMENTS   = REPAIR ? 4 : 1,
+    localparam int LOCAL_ROWS = REPAIR ? 17 : 16,
+    localparam int SELECTS    = 8 * SEGMENTS
+) (
     input  logic        clk,      // the bench clock; hf_dly's taps T1 and T2 follow its edges
-    input  logic [15:0] row,
+    input  logic [LOCAL_ROWS-1:0] row,
     input  logic        rep,
-    input  logic        rden,
+    input  logic [SEGMENTS-1:0] rden,
     input  logic        wwl,
     input  logic        pre_off,
     input  logic        extend,
     input  logic        ready,    // gates only hf_dly's idle cycles in hf_top, so unused here
-    input  logic [7:0]  psel,
+    input  logic [SELECTS-1:0] psel,
     input  logic [5:0]  cb,
     output logic [7:0]  q,
     output logic        q_rep
 );
 
-    localparam int ROWS = 16;
+    localparam int CELL_ROWS = REPAIR ? 68 : 16;
     localparam int DATA = 8;
     localparam int REPLICA = 8;
     localparam int COLUMNS = 9;
     localparam int BITS = 6;
 
     // Cells, set by a bench
-    real r_fuse [0:ROWS-1][0:DATA-1];
+    real r_fuse [0:CELL_ROWS-1][0:DATA-1];
     real r_ref;
     real r_blown = 20e3;
     int  order_errors = 0;
@@ -56,10 +62,20 @@ module hf_model (
     initial begin
         q = 8'd0;
         q_rep = 1'b0;
-        for (int r = 0; r < ROWS; r++)
+        for (int r = 0; r < CELL_ROWS; r++)
             for (int c = 0; c < DATA; c++)
                 r_fuse[r][c] = 200.0;
     end
+
+    // Array row of a local row in a segment
+    // Segment s holds rows 16s to 16s + 15 at local rows 0 to 15 and row 64 + s at local row 16.
+    function automatic int cell_row(input int segment, input int local_row);
+        if (local_row == 16)
+            return 64 + segment;
+        return 16 * segment + local_row;
+    endfunction
+
+    wire rden_any = |rden;
 
     // Table parameters, in the order that parameter_index gives
     localparam int PARAMETERS = 21;
@@ -193,9 +209,11 @@ module hf_model (
         real conductance = 0.0;
         if (column == REPLICA)
             return rep ? 1.0 / (r_ref + r_series[column]) : 0.0;
-        for (int r = 0; r < ROWS; r++)
-            if (row[r])
-                conductance += 1.0 / (r_fuse[r][column] + r_series[column]);
+        for (int s = 0; s < SEGMENTS; s++)
+            if (rden[s])
+                for (int k = 0; k < LOCAL_ROWS; k++)
+                    if (row[k])
+                        conductance += 1.0 / (r_fuse[cell_row(s, k)][column] + r_series[column]);
         return conductance;
     endfunction
 
@@ -223,7 +241,7 @@ module hf_model (
     always @(posedge clk) begin
         disable phases;
         cycle = cycle + 1;
-        carried = extend && rden && evaluating;
+        carried = extend && rden_any && evaluating;
         if (extend && !carried)
             order_errors++;
         if ($realtime - extend_moved_ns < 10.0)
@@ -240,10 +258,10 @@ module hf_model (
         #(t1_ns);
         if (clk) begin
             code_on = cb;
-            rden_held = rden;
+            rden_held = rden_any;
         end
         #(t2_ns - t1_ns);
-        if (rden && !carried) begin
+        if (rden_any && !carried) begin
             if (!table_loaded)
                 $fatal(1, "hf_model: read before load_table");
             for (int c = 0; c < COLUMNS; c++)
@@ -272,20 +290,21 @@ module hf_model (
     // Blow every fuse whose cell sees its program word line, PRE off and its PSEL together
     always @(row, wwl, pre_off, psel) begin
         if (wwl && pre_off)
-            for (int r = 0; r < ROWS; r++)
-                for (int c = 0; c < DATA; c++)
-                    if (row[r] && psel[c])
-                        r_fuse[r][c] = r_blown;
+            for (int s = 0; s < SEGMENTS; s++)
+                for (int k = 0; k < LOCAL_ROWS; k++)
+                    for (int c = 0; c < DATA; c++)
+                        if (row[k] && psel[8 * s + c])
+                            r_fuse[cell_row(s, k)][c] = r_blown;
     end
 
     // Program-order hazards, counted once at each onset after the inputs settle
-    wire       rden_line = rden | rden_held;
-    logic [5:0] hazards;
-    logic [5:0] hazards_before = 6'd0;
-    logic [5:0] hazard_onsets;
+    wire       rden_line = rden_any | rden_held;
+    logic [6:0] hazards;
+    logic [6:0] hazards_before = 7'd0;
+    logic [6:0] hazard_onsets;
     int         pre_return_cycle = -1000;
 
-    always @(row, wwl, pre_off, psel, rden_line) begin
+    always @(row, wwl, pre_off, psel, rden, rden_line) begin
         #0.001;
         hazards[0] = (|psel) && !pre_off;                   // VPP into the precharge
         hazards[1] = (|psel) && !(wwl && (|row));           // bitline at VPP with no cell to program
@@ -293,6 +312,7 @@ module hf_model (
         hazards[3] = wwl && ($countones(row) != 1);         // program word line on no row or several
         hazards[4] = rden_line && (wwl || (|psel));         // read switch on with VPP on the bitline
         hazards[5] = rden_line && pre_off;                  // read with the precharge held off
+        hazards[6] = $countones(rden) > 1;                  // several segments on S at once
         // Count a named vector: Icarus miscounts $countones of an expression
         hazard_onsets = hazards & ~hazards_before;
         order_errors += $countones(hazard_onsets);
@@ -300,7 +320,7 @@ module hf_model (
     end
 
     // A pulse moved to another cell while it is on
-    logic [7:0] psel_before = 8'd0;
+    logic [SELECTS-1:0] psel_before = '0;
     always @(row) if (wwl && (|psel)) order_errors++;
     always @(psel) begin
         if ((|psel) && (|psel_before) && psel != psel_before)
@@ -310,7 +330,7 @@ module hf_model (
 
     // RDEN may rise only after PRE has held the bitline for a whole cycle since a program pulse
     always @(negedge pre_off) pre_return_cycle = cycle;
-    always @(posedge rden) if (cycle - pre_return_cycle < 1) order_errors++;
+    always @(posedge rden_any) if (cycle - pre_return_cycle < 1) order_errors++;
 
     // Extend hazards, counted like the program-order ones. extend must move only while the
     // clock is low and at least 10 ns before a rising edge, and a read carried over an edge
@@ -321,8 +341,9 @@ module hf_model (
         extend_moved_ns = $realtime;
     end
     always @(row, rep, cb) if (extend) order_errors++;
+    always @(rden) if (extend && rden_any) order_errors++;
     always @(wwl, pre_off, psel) if (extend && (wwl || pre_off || (|psel))) order_errors++;
-    always @(negedge rden) begin
+    always @(negedge rden_any) begin
         if (carried) begin
             order_errors++;
             evaluating = 1'b0;

@@ -4,6 +4,8 @@
 
 module tb_hf_ctrl;
 
+    localparam int ROWS = 16;
+
     logic        clk = 1'b0;
     logic        rst_n;
     logic        rd = 1'b0;
@@ -74,9 +76,15 @@ module tb_hf_ctrl;
     // Watch every output for unknown values at each edge
     always @(negedge clk) begin
         if ((^{dout, ready, cal_fail, busy, code, row, rep, rden, wwl,
-                pre_off, extend, psel, cb}) === 1'bx)
+                pre_off, extend, psel, cb, red_fail}) === 1'bx)
             reset_unknowns++;
     end
+
+    // Watch red_fail, which has no record to report at 16 rows
+    integer red_fail_edges = 0;
+    always @(negedge clk)
+        if (red_fail !== 1'b0)
+            red_fail_edges++;
 
     // Watch extend: it moves only while the clock is low, and at every rising edge where
     // it is high the read keeps its row, rden and code, and busy falls
@@ -801,6 +809,8 @@ module tb_hf_ctrl;
                                                 extend_while_high));
         check(extend_hold_errors == 0, $sformatf("every extended edge holds the read (%0d errors)",
                                                  extend_hold_errors));
+        check(red_fail_edges == 0, $sformatf("red_fail held low at 16 rows (%0d edges high)",
+                                             red_fail_edges));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

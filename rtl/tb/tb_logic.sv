@@ -2,12 +2,16 @@
 
 `timescale 1ns/1ps
 
-module tb_logic;
+module tb_logic #(
+    parameter int ROWS = 16
+);
+
+    localparam int ADDR_BITS = (ROWS == 64) ? 7 : 4;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        rd = 1'b0;
-    logic [3:0]  addr = 4'd0;
+    logic [ADDR_BITS-1:0] addr = '0;
     logic        margin = 1'b0;
     logic        pgm = 1'b0;
     logic [2:0]  pcol = 3'd0;
@@ -16,7 +20,7 @@ module tb_logic;
     logic        q_rep;
     `include "hf_ctrl_dut.svh"
 
-    hf_model model (
+    hf_model #(.ROWS(ROWS)) model (
         .clk(clk), .row(row), .rep(rep), .rden(rden), .wwl(wwl), .pre_off(pre_off),
         .extend(extend), .ready(ready), .psel(psel), .cb(cb), .q(q), .q_rep(q_rep)
     );
@@ -29,6 +33,9 @@ module tb_logic;
     localparam real HIGHEST_PROGRAMMED_OHM = 100e3;
     localparam int  LOWEST_GOOD_CODE = 16;
     localparam int  CAL_CYCLES = 16;
+    localparam int  CELL_ROWS = REPAIR ? 68 : 16;
+    localparam int  READ_ROWS = REPAIR ? 66 : 16;
+    localparam int  RECAL_EDGES = REPAIR ? 9 : 7;
 
     // Checks
     int checks = 0;
@@ -163,28 +170,48 @@ module tb_logic;
         return b;
     endfunction
 
+    // Selects of an array row
+    function automatic logic [LOCAL_ROWS-1:0] expect_row(input int r);
+        return (r >= 64) ? LOCAL_ROWS'(1) << 16 : LOCAL_ROWS'(1) << (r % 16);
+    endfunction
+
+    function automatic int segment_of(input int r);
+        return (r >= 64) ? r - 64 : r / 16;
+    endfunction
+
+    function automatic logic [SEGMENTS-1:0] expect_rden(input int r);
+        return SEGMENTS'(1) << segment_of(r);
+    endfunction
+
+    function automatic logic [SELECTS-1:0] expect_psel(input int r, input int c);
+        return SELECTS'(1) << (8 * segment_of(r) + c);
+    endfunction
+
     // Every output at its reset value
     function automatic bit at_reset_values();
         return dout === 8'd0 && ready === 1'b0 && cal_fail === 1'b0 && busy === 1'b0 &&
-               code === 6'd0 && row === 16'd0 && rep === 1'b0 && rden === 1'b0 &&
-               wwl === 1'b0 && pre_off === 1'b0 && extend === 1'b0 && psel === 8'd0 &&
-               cb === 6'd0;
+               code === 6'd0 && row === '0 && rep === 1'b0 && rden === '0 &&
+               wwl === 1'b0 && pre_off === 1'b0 && extend === 1'b0 && psel === '0 &&
+               cb === 6'd0 && red_fail === 1'b0;
     endfunction
 
     function automatic string outputs_seen();
-        return $sformatf("dout %h ready %b cal_fail %b busy %b code %0d row %h rep %b rden %b wwl %b pre_off %b extend %b psel %h cb %0d",
-                         dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb);
+        return $sformatf("dout %h ready %b cal_fail %b busy %b code %0d row %h rep %b rden %b wwl %b pre_off %b extend %b psel %h cb %0d red_fail %b",
+                         dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb,
+                         red_fail);
     endfunction
 
     // Fill the array
     task automatic fill(input real value);
-        for (int r = 0; r < 16; r++)
+        for (int r = 0; r < CELL_ROWS; r++)
             for (int c = 0; c < 8; c++)
                 model.r_fuse[r][c] = value;
     endtask
 
+    // Fill the data and spare rows with a pattern, leaving the records blank
     task automatic fill_pattern(input bit inverse);
-        for (int r = 0; r < 16; r++)
+        fill(INTACT_OHM);
+        for (int r = 0; r < READ_ROWS; r++)
             for (int c = 0; c < 8; c++)
                 model.r_fuse[r][c] = (((r + c) % 2 == 1) ^ inverse) ? PROGRAMMED_OHM : INTACT_OHM;
     endtask
@@ -227,16 +254,22 @@ module tb_logic;
         check(!rden && !rep && row == 0 && cb == 0, {name, "_idle"}, outputs_seen());
     endtask
 
+    // Selects that the last read_row saw at its request edge
+    logic [LOCAL_ROWS-1:0] seen_row;
+    logic [SEGMENTS-1:0]   seen_rden;
+
     // Read one row, wait for its byte and return the bus used
     // A margin read evaluates over two cycles, so its byte comes one edge later.
     task automatic read_row(input int r, input bit use_margin, output logic [7:0] value,
                             output logic [5:0] bus);
         rd = 1'b1;
-        addr = r[3:0];
+        addr = ADDR_BITS'(r);
         margin = use_margin;
         @(posedge clk);
         #1;
         bus = cb;
+        seen_row = row;
+        seen_rden = rden;
         @(negedge clk);
         rd = 1'b0;
         margin = 1'b0;
@@ -248,19 +281,20 @@ module tb_logic;
         @(negedge clk);
     endtask
 
-    // Read every row back to back, one byte a cycle
-    task automatic read_all(input string name, input int bus);
-        logic [7:0] want [0:15];
+    // Read every data and spare row back to back, one byte a cycle or one every two at margin
+    task automatic read_all(input string name, input int bus, input bit use_margin);
+        logic [7:0] want [0:READ_ROWS-1];
         int errors = 0;
-        for (int r = 0; r < 16; r++)
-            want[r] = expect_byte(r, bus, 1);
+        for (int r = 0; r < READ_ROWS; r++)
+            want[r] = expect_byte(r, bus, use_margin ? 2 : 1);
         rd = 1'b1;
-        for (int r = 0; r <= 16; r++) begin
-            addr = r[3:0];
-            rd = (r < 16);
+        margin = use_margin;
+        for (int r = 0; r <= READ_ROWS; r++) begin
+            addr = ADDR_BITS'(r);
+            rd = (r < READ_ROWS);
             @(posedge clk);
             #1;
-            if (r < 16 && !(rden && row == (16'd1 << r) && cb == bus)) begin
+            if (r < READ_ROWS && !(rden == expect_rden(r) && row == expect_row(r) && cb == bus)) begin
                 errors++;
                 $display("  %s: row %0d request saw rden %b row %h cb %0d", name, r, rden, row, cb);
             end
@@ -268,8 +302,18 @@ module tb_logic;
                 errors++;
                 $display("  %s: row %0d read %h, expected %h", name, r - 1, dout, want[r - 1]);
             end
+            if (use_margin && r < READ_ROWS) begin
+                @(negedge clk);
+                @(posedge clk);
+                #1;
+                if (!(rden == expect_rden(r) && row == expect_row(r) && cb == bus && extend)) begin
+                    errors++;
+                    $display("  %s: row %0d not held over its second edge", name, r);
+                end
+            end
             @(negedge clk);
         end
+        margin = 1'b0;
         rd = 1'b0;
         check(errors == 0, name, $sformatf("%0d wrong cycles", errors));
     endtask
@@ -280,7 +324,7 @@ module tb_logic;
         fill(HIGHEST_PROGRAMMED_OHM);
         for (int r = 0; r < 16; r += 5) begin
             rd = 1'b1;
-            addr = r[3:0];
+            addr = ADDR_BITS'(r);
             margin = r[0];
             repeat (2) begin
                 @(posedge clk);
@@ -293,7 +337,7 @@ module tb_logic;
         rd = 1'b0;
         margin = 1'b0;
         pgm = 1'b1;
-        addr = 4'd3;
+        addr = ADDR_BITS'(3);
         pcol = 3'd2;
         repeat (4) begin
             @(posedge clk);
@@ -310,21 +354,24 @@ module tb_logic;
     // Program edge log
     int edge_count = 0;
     int wwl_on, wwl_off, pre_off_on, pre_off_off, psel_on, psel_off, rden_seen, select_errors;
+    int program_cell = 0;
     always @(posedge clk) begin
         edge_count++;
         #1;
         if (rden && (wwl || psel != 0))
             rden_seen++;
-        if (psel != 0 && (psel != (8'd1 << pcol) || row != (16'd1 << addr)))
+        if (psel != 0 && (psel != expect_psel(program_cell, pcol) || row != expect_row(program_cell)))
             select_errors++;
     end
 
-    task automatic program_fuse(input int r, input int c, input int pulse_cycles);
+    // Pulse the fuse at address r and column c, which lies in array_row
+    task automatic program_fuse(input int r, input int c, input int pulse_cycles, input int array_row);
         logic last_wwl, last_pre_off, last_psel;
         wwl_on = -1; wwl_off = -1; pre_off_on = -1; pre_off_off = -1;
         psel_on = -1; psel_off = -1; rden_seen = 0; select_errors = 0;
         last_wwl = wwl; last_pre_off = pre_off; last_psel = |psel;
-        addr = r[3:0];
+        program_cell = array_row;
+        addr = ADDR_BITS'(r);
         pcol = c[2:0];
         pgm = 1'b1;
         rd = 1'b1;
@@ -342,6 +389,8 @@ module tb_logic;
             if (cycle == pulse_cycles)
                 pgm = 1'b0;
         end
+        while (busy)
+            @(negedge clk);
         rd = 1'b0;
     endtask
 
@@ -360,15 +409,15 @@ module tb_logic;
             rst_n = 1'b0;
             @(negedge clk);
             rst_n = 1'b1;
-        end else if (state_name == "RECALIBRATE") begin
+        end else if (state_name == "RECALIBRATE" || state_name.substr(0, 3) == "LOAD") begin
             recal = 1'b1;
         end else if (state_name == "READ" || state_name == "MARGIN_HOLD") begin
             rd = 1'b1;
-            addr = 4'd6;
+            addr = ADDR_BITS'(6);
             margin = state_name == "MARGIN_HOLD";
         end else if (state_name != "IDLE") begin
             pgm = 1'b1;
-            addr = 4'd6;
+            addr = ADDR_BITS'(6);
             pcol = 3'd1;
         end
         while (waited < 40) begin
@@ -400,6 +449,80 @@ module tb_logic;
         margin = 1'b0;
         recal = 1'b0;
         check(held, {"reset_held_in_", state_name}, outputs_seen());
+        fill(INTACT_OHM);
+    endtask
+
+    // Repair row 40 with spare row 64 and record 0
+    // Record 0 is 1110_1000: valid, parity, row 40 (two ones, so the parity bit is set).
+    localparam logic [7:0] RECORD = 8'hE8;
+    localparam logic [7:0] TRIM = 8'hA5;
+    localparam int         LATE_COLUMN = 1;
+
+    task automatic repair_row(input real reference_ohm);
+        logic [7:0] value;
+        logic [5:0] bus;
+        int order_before;
+        int wrong;
+        int pulses;
+        int repaired = 40;
+        int spare = 64;
+        $display("logic: repair of row %0d by spare row 64 and record 0", repaired);
+        fill(INTACT_OHM);
+        calibrate("calibrate_repair", reference_ohm);
+        order_before = model.order_errors;
+
+        // Write the trim byte into the spare row and verify it at margin
+        pulses = 0;
+        for (int c = 0; c < 8; c++)
+            if (TRIM[c]) begin
+                program_fuse(spare, c, 5, spare);
+                pulses += (select_errors == 0 && psel_on > 0);
+            end
+        read_row(spare, 1'b1, value, bus);
+        check(pulses == 4 && value === TRIM && seen_row == expect_row(spare) && seen_rden == 4'b0001,
+              "repair_spare_written", $sformatf("%0d pulses, spare reads %h at margin", pulses, value));
+
+        // Write the address and parity bits of record 0 and verify them at margin
+        for (int c = 0; c < 7; c++)
+            if (RECORD[c])
+                program_fuse(66, c, 5, 66);
+        read_row(66, 1'b1, value, bus);
+        check(value === (RECORD & 8'h7F) && seen_rden == 4'b0100, "repair_record_address",
+              $sformatf("record 0 reads %h at margin", value));
+        read_row(repaired, 1'b0, value, bus);
+        check(value === 8'h00 && seen_row == expect_row(repaired) && seen_rden == expect_rden(repaired) &&
+              !red_fail, "repair_not_applied_without_valid",
+              $sformatf("row %0d reads %h through row %h rden %b, red_fail %b", repaired, value,
+                        seen_row, seen_rden, red_fail));
+
+        // Pulse the valid bit last, which reloads the map while busy is high
+        program_fuse(66, 7, 5, 66);
+        read_row(66, 1'b1, value, bus);
+        check(value === RECORD && !red_fail, "repair_record_valid",
+              $sformatf("record 0 reads %h at margin, red_fail %b", value, red_fail));
+
+        // Read the repaired row from its spare
+        read_row(repaired, 1'b0, value, bus);
+        check(value === TRIM && seen_row == expect_row(spare) && seen_rden == expect_rden(spare),
+              "repair_read_from_spare",
+              $sformatf("row %0d reads %h through row %h rden %b", repaired, value, seen_row, seen_rden));
+
+        // Pulse a bit of the repaired row and find it in the spare
+        program_fuse(repaired, LATE_COLUMN, 5, spare);
+        wrong = 0;
+        for (int c = 0; c < 8; c++) begin
+            if (model.r_fuse[repaired][c] != INTACT_OHM)
+                wrong++;
+            if (model.r_fuse[spare][c] != ((TRIM[c] || c == LATE_COLUMN) ? model.r_blown : INTACT_OHM))
+                wrong++;
+        end
+        check(wrong == 0 && select_errors == 0 && rden_seen == 0, "repair_pulse_into_spare",
+              $sformatf("%0d cells wrong, %0d wrong selects", wrong, select_errors));
+        read_row(repaired, 1'b1, value, bus);
+        check(value === (TRIM | (8'd1 << LATE_COLUMN)), "repair_margin_read_after_pulse",
+              $sformatf("row %0d reads %h at margin", repaired, value));
+        check(model.order_errors == order_before, "repair_model_order",
+              $sformatf("%0d order errors", model.order_errors - order_before));
         fill(INTACT_OHM);
     endtask
 
@@ -487,10 +610,18 @@ module tb_logic;
         $display("logic: checkerboard and inverse");
         want = expect_code(reference_for(35));
         calibrate("calibrate_patterns", reference_for(35));
+        order_before = model.order_errors;
         fill_pattern(1'b0);
-        read_all("checkerboard", want);
+        read_all("checkerboard", want, 1'b0);
         fill_pattern(1'b1);
-        read_all("inverse_checkerboard", want);
+        read_all("inverse_checkerboard", want, 1'b0);
+        if (REPAIR) begin
+            read_all("inverse_checkerboard_margin", (2 * want) / 3, 1'b1);
+            fill_pattern(1'b0);
+            read_all("checkerboard_margin", (2 * want) / 3, 1'b1);
+            check(model.order_errors == order_before && !red_fail, "patterns_model_order",
+                  $sformatf("%0d order errors, red_fail %b", model.order_errors - order_before, red_fail));
+        end
         fill(INTACT_OHM);
 
         // Program one fuse and read its row
@@ -498,7 +629,7 @@ module tb_logic;
         want = expect_code(reference_for(35));
         calibrate("calibrate_program", reference_for(35));
         order_before = model.order_errors;
-        program_fuse(13, 6, 5);
+        program_fuse(13, 6, 5, 13);
         check(wwl_on > 0 && pre_off_on > wwl_on && psel_on > pre_off_on, "program_order_on",
               $sformatf("wwl at %0d, pre_off at %0d, psel at %0d", wwl_on, pre_off_on, psel_on));
         check(psel_off > psel_on && pre_off_off > psel_off && wwl_off > pre_off_off,
@@ -509,7 +640,7 @@ module tb_logic;
         check(model.order_errors == order_before, "program_model_order",
               $sformatf("%0d order errors", model.order_errors - order_before));
         wrong_cells = 0;
-        for (int r = 0; r < 16; r++)
+        for (int r = 0; r < CELL_ROWS; r++)
             for (int c = 0; c < 8; c++)
                 if (model.r_fuse[r][c] != ((r == 13 && c == 6) ? model.r_blown : INTACT_OHM))
                     wrong_cells++;
@@ -536,7 +667,8 @@ module tb_logic;
         recal = 1'b1;
         @(posedge clk);
         #1;
-        check(!ready && rep && rden && cb == 32 && code == old_code, "recal_taken", outputs_seen());
+        check(!ready && rep && rden == SEGMENTS'(1) && cb == 32 && code == old_code, "recal_taken",
+              outputs_seen());
         @(negedge clk);
         recal = 1'b0;
         edges = 1;
@@ -545,14 +677,16 @@ module tb_logic;
             @(posedge clk);
             #1;
             edges++;
-            if (!ready && code != old_code)
+            // Expect the old code through the trials only. At 64 rows the new code comes out
+            // when the search ends, two edges before ready, because the record reads use it.
+            if (rep && code != old_code)
                 code_held = 1'b0;
         end
         @(negedge clk);
-        check(ready && !cal_fail && code == new_code && new_code != old_code && edges == 7 && code_held,
-              "recalibrate",
-              $sformatf("code %0d after %0d edges, expected %0d after 7, old code held %b", code,
-                        edges, new_code, code_held));
+        check(ready && !cal_fail && code == new_code && new_code != old_code && edges == RECAL_EDGES &&
+              code_held, "recalibrate",
+              $sformatf("code %0d after %0d edges, expected %0d after %0d, old code held %b", code,
+                        edges, new_code, RECAL_EDGES, code_held));
         read_row(2, 1'b0, value, bus);
         check(bus == new_code && value === expect_byte(2, new_code, 1) && value === 8'h90,
               "read_after_recal", $sformatf("cb %0d, dout %h", bus, value));
@@ -563,10 +697,18 @@ module tb_logic;
               $sformatf("%0d order errors", model.order_errors - order_before));
         fill(INTACT_OHM);
 
+        // Repair a row in the order of the record rules, then read and pulse it through the map
+        if (REPAIR)
+            repair_row(reference_for(35));
+
         // Reset in every state
         $display("logic: reset in every state");
         foreach (states[i])
             reset_in(states[i], reference_for(35));
+        if (REPAIR) begin
+            reset_in("LOAD_FIRST", reference_for(35));
+            reset_in("LOAD_SECOND", reference_for(35));
+        end
 
         $display("logic: %0d checks, %0d failures", checks, failures);
         $finish(0);

@@ -2,12 +2,14 @@
 
 `timescale 1ns/1ps
 
-module tb_reset;
+module tb_reset #(
+    parameter int ROWS = 16
+);
 
     logic        clk;
     logic        rst_n;
     logic        rd;
-    logic [3:0]  addr;
+    logic [(ROWS == 64 ? 6 : 3):0] addr;
     logic        margin;
     logic        pgm;
     logic [2:0]  pcol;
@@ -16,7 +18,8 @@ module tb_reset;
     logic        q_rep;
     `include "hf_ctrl_dut.svh"
 
-    localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 6 + 16 + 1 + 1 + 1 + 1 + 1 + 8 + 6;
+    localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 6 + LOCAL_ROWS + 1 + SEGMENTS + 1 + 1 + 1 +
+                                 SELECTS + 6 + 1;
     localparam int TRIALS = 16;
 
     int unknowns = 0;
@@ -27,7 +30,8 @@ module tb_reset;
     function automatic int unknown_bits();
         logic [OUTPUT_BITS-1:0] outputs;
         int count = 0;
-        outputs = {dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb};
+        outputs = {dout, ready, cal_fail, busy, code, row, rep, rden, wwl, pre_off, extend, psel, cb,
+                   red_fail};
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 count++;
@@ -47,7 +51,7 @@ module tb_reset;
     // Drive every input but the clock unknown
     task automatic inputs_unknown();
         rd = 1'bx;
-        addr = 4'bx;
+        addr = 'x;
         margin = 1'bx;
         pgm = 1'bx;
         pcol = 3'bx;

@@ -15,6 +15,7 @@ ain [ CLK RST_N RD ADDR3 ADDR2 ADDR1 ADDR0 MARGIN PGM PCOL2 PCOL1 PCOL0 RECAL Q7
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
 * Controller
+* red_fail is held low at 16 rows, so its event node is left without a bridge.
 * The vvp image lists its ports in declaration order, with every vector MSB first.
 actrl [ d_clk d_rst_n d_rd d_addr3 d_addr2 d_addr1 d_addr0 d_margin d_pgm d_pcol2
 + d_pcol1 d_pcol0 d_recal d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_q_rep ]
@@ -22,9 +23,9 @@ actrl [ d_clk d_rst_n d_rd d_addr3 d_addr2 d_addr1 d_addr0 d_margin d_pgm d_pcol
 + d_busy d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_row15 d_row14 d_row13 d_row12
 + d_row11 d_row10 d_row9 d_row8 d_row7 d_row6 d_row5 d_row4 d_row3 d_row2 d_row1 d_row0
 + d_rep d_rden d_wwl d_preoff d_extend d_psel7 d_psel6 d_psel5 d_psel4 d_psel3 d_psel2
-+ d_psel1 d_psel0 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 ] ctrl_rtl
-* delay: fastest clock-to-output of routed hf_ctrl, rep at 0.362 ns (extend 0.348 ns after the
-* falling edge), fast Liberty, OpenSTA (doc/design_notes.rst)
++ d_psel1 d_psel0 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 d_red_fail ] ctrl_rtl
+* delay: fastest clock-to-output of routed hf_ctrl, psel[2] at 0.364 ns (extend 0.353 ns after
+* the falling edge), fast Liberty, OpenSTA (doc/design_notes.rst)
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hf_ctrl.vvp"] delay=0.36n
 
 * Outputs to analog

@@ -4,21 +4,39 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tb lib logicmeas.tcl]
 
+# Take the row count, 16 for hayfuse or 64 for hayfuse64
+set rows 16
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-rows"} {
+    set rows [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: logic.tcl ?-rows 16|64?"
+    exit 1
+}
+if {$rows ni {16 64}} {
+    puts stderr "logic: -rows must be 16 or 64, not $rows"
+    exit 1
+}
+set folder [expr {$rows == 16 ? "logic" : "logic$rows"}]
+
 # Run in the sign-off folder when there is one
 if {[info exists ::env(SIGNOFF_DIR)]} {
-    set work [file join [file normalize $::env(SIGNOFF_DIR)] logic]
+    set work [file join [file normalize $::env(SIGNOFF_DIR)] $folder]
 } else {
-    set work [file join $root build logic run]
+    set work [file join $root build $folder run]
 }
 file mkdir $work
 set table [file join $root tests cases hf_model_typ.tbl]
 
 # Compile one testbench with Icarus and run it
 proc simulate {name sources arguments} {
-    global work root
+    global work root rows
     set image [file join $work $name.vvp]
     puts "logic: compiling $name"
-    if {[catch {exec iverilog -g2012 -Wall -I [file join $root rtl tb] -o $image {*}$sources 2>@1} message]} {
+    set options [list -g2012 -Wall -I [file join $root rtl tb]]
+    if {$rows != 16} {
+        lappend options -P$name.ROWS=$rows
+    }
+    if {[catch {exec iverilog {*}$options -o $image {*}$sources 2>@1} message]} {
         puts stderr "logic: $name does not compile\n$message"
         exit 1
     }

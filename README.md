@@ -98,8 +98,8 @@ analog threshold starts inside one time step (`doc/design_notes.rst`, section
 "Simulation time").
 
 In the chip, calfail, thresh and model benches the controller runs in d_cosim with its
-outputs 0.36 ns after the clock edge, the earliest rising clock-to-output of the routed
-controller at the fast Liberty (rep, 0.362 ns, in `hf_ctrl_fast_outputs.rpt` of `make flow`). The core
+outputs 0.36 ns after the clock edge, the earliest clock-to-output of the routed
+controller at the fast Liberty (psel[2], 0.364 ns, in `hf_ctrl_fast_outputs.rpt` of `make flow`). The core
 bench reads at that timing and at 2 ns.
 
 ## Blocks
