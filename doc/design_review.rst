@@ -573,3 +573,62 @@ that review, and the revised form was reviewed once more in the same way (W1 to 
      - Open. Reset is not standby here. Dropping READY_C from the gate needs the resets
        of W3.
      - None.
+
+Review of the 64-row plan
+-------------------------
+
+The plan of hayfuse64 was reviewed before it was built by a reviewer who read the
+specification, both plans and the netlists of hayfuse (P1 to P5). hayfuse64 is being
+built now, and the cases stay open until their runs on transistors exist. A case whose
+part is built says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - P1
+     - A burst that changes segment (row 15 then 16, record 0 then record 1 at every
+       power-up, a row next to a repaired one) moves RDEN at the edge while the old
+       cell's read NMOS still conducts.
+     - high
+     - Open. The swap is a step of the read order of its own: RDEN of the new segment
+       rises and RDEN of the old one falls, both slowed, while PRE holds every bitline
+       and no word line is on. The controller moves row and rden together at the edge
+       and leaves the order to hayfuse64's read-phase logic.
+     - To come: the core testbench across a segment boundary at five corners, and the
+       record pair in the chip testbench.
+   * - P2
+     - With every segment switch at the core, the bitline of segment 3 runs past three
+       segments, so its latched margin threshold moves off the calibrated one.
+     - high
+     - Open. The switches sit at their segments, with one S wire a column to the core and
+       a dummy S_REP wire of the same length.
+     - To come: latched thresholds on segments 0 and 3.
+   * - P3
+     - Under odd parity a lone valid bit is a legal record for row 0.
+     - high
+     - Even parity. A valid record with bad parity raises red_fail and is not applied.
+       Built in ``rtl/hf_ctrl.sv`` (ROWS = 64).
+     - ``rtl/tb/tb_hf_ctrl64.sv``: lone valid bit, bad parity, blank and valid maps, two
+       records naming one row (``make test``). To come: the chip testbench with a
+       lone-valid record.
+   * - P4
+     - Programs are not mapped, so a trim bit of a repaired row is pulsed into the old
+       row.
+     - medium
+     - Programs go through the map as reads do, and the map reloads after each pulse into
+       a record row while busy is high. Built in ``rtl/hf_ctrl.sv`` (ROWS = 64).
+     - ``rtl/tb/tb_hf_ctrl64.sv``: a repaired row read and programmed, a pulse into a
+       record row and its reload; ``tb/logic/logic.tcl -rows 64`` writes a repair in the
+       plan's order around the model. To come: the chip testbench.
+   * - P5
+     - With a word line a segment, hayfuse64 would hold about 4,500 PSP devices and a
+       chip corner would take about 70 min.
+     - medium
+     - Open. Word lines shared by the four segments (about 71 shifters).
+     - To come: the device count of hf_top64 and a timed ``.ci/run``.
