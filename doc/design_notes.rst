@@ -251,6 +251,44 @@ configurations in 51.8 min on 8 cores and 334 CPU-minutes. Each chip corner took
 1874 s, each calfail corner 636 to 661 s, each latch corner 323 to 363 s and each thresh
 corner 364 to 450 s, all beside other runs.
 
+An eighth attempt tried settings that the earlier ones had not, on copies of the sign-off
+chip deck in ``build/speed/`` with the corner header rewritten for each corner, each
+ngspice on one thread (2026-12-24). The counts are ngspice's own; CPU is user time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Settings
+     - Result
+   * - Gear with maxord 1, no cap
+     - Stopped in the first 0.01 ns at fast and fs, and at 589 ns at sf.
+   * - itl4 of 100, no cap
+     - The failing step ends in a singular matrix, not at the iteration limit: fs stopped
+       at 2002 ns with the same counts as without it.
+   * - ``cshunt`` of 1 fF on every node (1,534 nodes, 1.5 pF in all, against about
+       130 pF of the nodes' own capacitance; it more than doubles the 113 stack nodes of
+       the kit cells under 1 fF), no cap
+     - Ran through at sf in 470 s, but read a peak of 85.4 uA against 47.5 uA with the
+       cap: from 2610 to 2652 ns one fuse carried about 80 uA where the capped run has
+       41.7 uA, with every logic output and the code the same. Stopped at slow (1301 ns),
+       fs (2002 ns) and fast (3381 ns).
+   * - ``cshunt`` 1 fF with xtrtol 3 in place of 7, no cap
+     - Stopped at sf (957 ns), fs (3764 ns), typ (4903 ns) and fast (5682 ns).
+   * - ``cshunt`` 1 fF with caps of 0.25 and 0.5 ns
+     - 0.25 ns ran through at typ in 921 s (256 bits, 49.15 uA against 49.46 uA) and
+       stopped at fast (900 ns), fs (1602 ns) and sf (2991 ns). 0.5 ns stopped at fs
+       (1465 ns) and fast (5665 ns).
+
+A run without the cap can therefore also end with every bit right and a wrong peak
+current, so passing a corner is not enough to trust it. The 0.1 ns cap stays. The capped
+run at slow (64,381 time points, all accepted, 159,920 Newton iterations, 1945 s, of which
+86% is the loading of the matrix at 10.4 ms an iteration) holds 1,936 OSDI instances: 1,754
+PSP devices (hf_phase 546, the row drivers 504, the array 302, the core 170, columns 1 to 7
+154, hf_dly 38, the Q buffers 36) and 182 r3_cmc resistors. At the same cap, the 64-row
+product with about 1.8 times the devices would take about 58 min at slow for the same
+6.35 us, against the 20 min that its plan sets.
+
 Read current at the pull-up edges
 ---------------------------------
 
