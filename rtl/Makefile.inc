@@ -28,5 +28,5 @@ rtl-synth: $(RTL_SOURCES)
 	    -o $(RTL_BUILD)/hf_ctrl64_synth.v
 
 # Run the self-checking testbench
-rtl-test: $(RTL_SOURCES) rtl/tb/tb_hf_ctrl.sv rtl/tb/tb_hf_ctrl64.sv rtl/tb/run.tcl
+rtl-test: $(RTL_SOURCES) rtl/tb/tb_hf_ctrl.sv rtl/tb/tb_hf_ctrl64.sv rtl/tb/tb_check.svh rtl/tb/run.tcl
 	tclsh rtl/tb/run.tcl

@@ -59,19 +59,8 @@ module tb_hf_ctrl;
     end
 
     // Check bookkeeping
-    integer passed = 0;
-    integer failed = 0;
+    `include "tb_check.svh"
     integer reset_unknowns = 0;
-
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-            $display("PASS  %s", what);
-        end else begin
-            failed++;
-            $display("FAIL  %s", what);
-        end
-    endtask
 
     // Watch every output for unknown values at each edge
     always @(negedge clk) begin

@@ -88,18 +88,7 @@ module tb_hf_ctrl64;
     end
 
     // Check bookkeeping
-    integer passed = 0;
-    integer failed = 0;
-
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-            $display("PASS  %s", what);
-        end else begin
-            failed++;
-            $display("FAIL  %s", what);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // Watch every output for unknown values, and the selects for one-hot use
     integer unknown_edges = 0;
@@ -169,6 +158,16 @@ module tb_hf_ctrl64;
         fuses[RECORD_SECOND] = second;
     endtask
 
+    // Count the edges until ready rises, giving up after 40
+    task automatic wait_ready(output integer cycles);
+        cycles = 0;
+        while (!ready && cycles < 40) begin
+            @(posedge clk);
+            #2;
+            cycles++;
+        end
+    endtask
+
     // Reset, release between edges and count the edges up to ready
     // The edge that raises ready is counted, so ready at R10 gives 11.
     integer release_edge;
@@ -185,12 +184,7 @@ module tb_hf_ctrl64;
         record_reads = 0;
         record_flags_ok = 1'b1;
         release_edge = edge_count;
-        cycles = 0;
-        while (!ready && cycles < 40) begin
-            @(posedge clk);
-            #2;
-            cycles++;
-        end
+        wait_ready(cycles);
         @(negedge clk);
     endtask
 
@@ -411,12 +405,7 @@ module tb_hf_ctrl64;
         #100;
         record_reads = 0;
         rst_n = 1'b1;
-        cycles = 0;
-        while (!ready && cycles < 40) begin
-            @(posedge clk);
-            #2;
-            cycles++;
-        end
+        wait_ready(cycles);
         check(cycles == 11 && record_reads == 2,
               $sformatf("load after a reset in the load: ready after %0d edges, %0d record reads", cycles,
                         record_reads));
