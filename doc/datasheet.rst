@@ -237,9 +237,13 @@ at R8, the ninth rising edge after the release.
 
 With K the trip voltage over the current of one pull-up unit and R_s the series
 resistance of the read NMOS and switch, the threshold at code c is R_th(c) = K/c - R_s.
-Calibration therefore puts the normal threshold at or just under the reference, within
-one code step. A read with margin high uses the margin code floor(2c/3), which puts the
-threshold 1.5 to 1.6 times higher, so that a fuse reads '1' with margin high only if
+Calibration therefore puts the latched threshold (the threshold at the sense latch's
+edge, section "Results") at or just under the reference, within one code step. The DC
+threshold in the table below can lie up to about two code steps under the reference
+(slow, sf), because near the trip the replica's bitline has not crossed the sense trip
+when the latch closes after the evaluation, so the search keeps that trial bit and ends
+one code higher. A read with margin high uses the margin code floor(2c/3), which puts
+the threshold 1.5 to 1.6 times higher, so that a fuse reads '1' with margin high only if
 it is programmed well above the normal threshold.
 
 If every trial reads '0' (a shorted reference) the code saturates at 63, and if the code

@@ -435,6 +435,12 @@ thresholds run at five corners.
        stages 1.4 uA at fast and 125 C, each at the kit's floor for its size, so the
        stretch row stays missed.
      - ``chip`` at slow alone on one core; timed ``.ci/run``; ``make standby-split``.
+   * - R13
+     - The datasheet put the DC threshold within one code step of the reference; at
+       slow and sf it lies about two steps under.
+     - low
+     - The sentence now says this of the latched threshold. Closed.
+     - ``thresh``, ``latch``.
 
 Review of the held row selects
 ------------------------------
