@@ -437,7 +437,7 @@ thresholds run at five corners.
      - ``chip`` at slow alone on one core; timed ``.ci/run``; ``make standby-split``.
    * - R13
      - The datasheet put the DC threshold within one code step of the reference; at
-       slow and sf it lies about two steps under.
+       slow and sf it lies 1.5 to 2 steps under.
      - low
      - The sentence now says this of the latched threshold. Closed.
      - ``thresh``, ``latch``.
